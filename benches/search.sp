@@ -1,0 +1,41 @@
+* meridian-cal search from reset
+
+* Supply through its source impedance, with optional square ripple
+VSUP vsup 0 dc {vdd} pulse({vdd - ripple/2} {vdd + ripple/2} {ripple_delay} 1n 1n {tref/2 - 1n} {tref})
+RSUP vsup vdd 2
+
+* Reference, divided by 128 off-block, and reset release 10 ns after its first rising edge
+VREF refsrc 0 pulse(0 {vdd} 20n 200p 200p {tref/2 - 200p} {tref})
+RREF refsrc ref 100
+VRST rstsrc 0 pulse(0 {vdd} 30n 200p 200p 1 2)
+RRST rstsrc rst_n 100
+
+* Bias current with its source impedance
+IIB vdd ibias 100u
+RIB vdd ibias 1Meg
+
+* Band bits through kit inverters
+VB1 b1n 0 {vdd * (1 - band_b1)}
+VB0 b0n 0 {vdd * (1 - band_b0)}
+XB1 b1n 0 0 vdd vdd b1 sky130_fd_sc_hd__inv_1
+XB0 b0n 0 0 vdd vdd b0 sky130_fd_sc_hd__inv_1
+
+* Device under test
+.model meridian_logic d_cosim (simulation="$ROOT/build/meridian_logic.so" delay=10e-12)
+XDUT vdd 0 rst_n ref ibias b1 b0 code6 code5 code4 code3 code2 code1 code0 half done tankp tankn meridian_cal
+
+* Output loads, each a kit inverter input
+XL6 code6 0 0 vdd vdd nc6 sky130_fd_sc_hd__inv_1
+XLD done 0 0 vdd vdd ncd sky130_fd_sc_hd__inv_1
+
+.option bypass=1
+.save v(ref) v(rst_n) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
++ v(xdut.refd) v(xdut.div) v(xdut.hold) i(vsup)
+
+.control
+tran 10p {tstop}
+set wr_singlescale
+set wr_vecnames
+wrdata search.dat v(ref) v(rst_n) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(xdut.refd) v(xdut.div) v(xdut.hold) i(vsup)
+.endc
+.end

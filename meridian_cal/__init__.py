@@ -1,0 +1,1 @@
+"""meridian-cal benches, measurements and model."""

@@ -1,0 +1,187 @@
+"""Calibration and ripple benches: band choice, search from reset, short DCO runs.
+
+Run by signoff as a command bench, once per corner and target:
+
+    python3 -m meridian_cal.bench calibrate
+    python3 -m meridian_cal.bench ripple
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from meridian_cal import measure
+
+BANDS = (0, 1, 2, 3)
+BAND_CODE = 64
+BAND_CENTRE_MHZ = 433.92
+PUSHING_STEP_V = 0.05
+RIPPLE_V = 0.05
+DCO_RUN_S = 260e-9
+SEARCH_STOP_MARGIN_S = 140e-9
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise measure.MeasureError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+class Bench:
+    """One corner's runs in its own folder."""
+
+    def __init__(self):
+        self.root = Path.cwd()
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.header = Path(environment("SIGNOFF_HEADER"))
+        self.netlist = Path(environment("SIGNOFF_NETLIST"))
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.target_mhz = float(environment("SIGNOFF_TARGET_MHZ"))
+        self.library = self.root / "build" / "meridian_logic.so"
+        if not self.library.is_file():
+            raise measure.MeasureError(f"{self.library} is missing; run 'make logic' first")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise measure.MeasureError(f"{path} is missing")
+        self.runs = 0
+
+    def log(self, text):
+        print(f"meridian: {text}", flush=True)
+
+    def compose(self, template, params, includes=()):
+        """Write a runnable deck from a bench template and return its folder."""
+        self.runs += 1
+        folder = self.folder / f"run{self.runs:02d}_{Path(template).stem}"
+        folder.mkdir(parents=True, exist_ok=True)
+        text = (self.root / template).read_text().replace("$ROOT", str(self.root))
+        body = text.splitlines()
+        lines = [body[0], f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {self.root / path}" for path in includes]
+        lines += [f".param {name}={value}" for name, value in params.items()]
+        lines += body[1:]
+        (folder / "run.sp").write_text("\n".join(lines) + "\n")
+        return folder
+
+    def simulate(self, folder, minutes):
+        """Run ngspice in a folder and fail on any error."""
+        with open(folder / "run.log", "w") as log:
+            try:
+                result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                        stderr=subprocess.STDOUT, timeout=60 * minutes)
+            except subprocess.TimeoutExpired:
+                raise measure.MeasureError(f"{folder.name}: ngspice passed {minutes} minutes") from None
+        text = (folder / "run.log").read_text(errors="replace")
+        if result.returncode != 0:
+            raise measure.MeasureError(f"{folder.name}: ngspice exited with {result.returncode}")
+        for line in text.splitlines():
+            lowered = line.lower()
+            if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+                raise measure.MeasureError(f"{folder.name}: {line.strip()}")
+
+    def dco_frequency(self, code, half, band, supply_offset=0.0):
+        """Frequency in Hz of the DCO alone at one code, from a short run."""
+        bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(7)}
+        params = dict(bits, half=int(half), band_b1=(band >> 1) & 1, band_b0=band & 1,
+                      supply_offset=supply_offset, tstop=DCO_RUN_S)
+        folder = self.compose("benches/dco_short.sp", params)
+        self.simulate(folder, minutes=10)
+        data = measure.read_table(folder / "dco.dat")
+        return measure.frequency(data["time"], data["vd"], start=DCO_RUN_S / 2)
+
+    def choose_band(self):
+        """Band whose code-64 frequency lies nearest the centre target."""
+        best = None
+        for band in BANDS:
+            f = self.dco_frequency(BAND_CODE, half=False, band=band)
+            self.log(f"band {band} code {BAND_CODE} at {f / 1e6:.3f} MHz")
+            if best is None or abs(f / 1e6 - BAND_CENTRE_MHZ) < abs(best[1] / 1e6 - BAND_CENTRE_MHZ):
+                best = (band, f)
+        self.log(f"band {best[0]} chosen")
+        return best[0]
+
+    def search(self, band, ripple=0.0):
+        """Search from reset release; returns code, times, current and delta."""
+        tref = 128 / (self.target_mhz * 1e6)
+        stop = 30e-9 + 22.5 * tref + SEARCH_STOP_MARGIN_S
+        params = dict(tref=tref, ripple=ripple, ripple_delay=20e-9, band_b1=(band >> 1) & 1,
+                      band_b0=band & 1, tstop=stop)
+        folder = self.compose("benches/search.sp", params, includes=["cells/meridian_cal.spice"])
+        self.log(f"search at {self.target_mhz} MHz, band {band}, ripple {ripple * 1e3:.0f} mV")
+        self.simulate(folder, minutes=45)
+        return summarise_search(measure.read_table(folder / "search.dat"), self.vdd)
+
+
+def summarise_search(data, vdd):
+    """Final code, search time, mean supply current and delta of the last trial."""
+    time = data["time"]
+    half_supply = vdd / 2
+    release = measure.first_crossing(time, data["v(rst_n)"], half_supply, "rise")
+    done = measure.first_crossing(time, data["v(done)"], half_supply, "rise", after=release)
+    end = time[-1]
+    if end < done + 5e-9:
+        raise measure.MeasureError("the run ends less than 5 ns after DONE")
+    levels = [float(data[f"v(code{bit})"][-1]) for bit in range(6, -1, -1)]
+    code = measure.code_from_bits(levels, vdd)
+    current = -measure.mean_between(time, data["i(vsup)"], release, done)
+    holds = measure.crossings(time, data["v(xdut.hold)"], half_supply, "fall")
+    holds = holds[holds > release]
+    if holds.size == 0:
+        raise measure.MeasureError("HOLD never fell after reset release")
+    refd, div = data["v(xdut.refd)"], data["v(xdut.div)"]
+    delta = measure.offset_delta(
+        holds[-1],
+        measure.crossings(time, refd, half_supply, "rise"),
+        measure.crossings(time, refd, half_supply, "fall"),
+        measure.crossings(time, div, half_supply, "rise"),
+        measure.crossings(time, div, half_supply, "fall"),
+        threshold=20e-9)
+    return {"code": code, "release": release, "done": done, "current": current, "delta": delta}
+
+
+def calibrate(bench):
+    band = bench.choose_band()
+    result = bench.search(band)
+    code = result["code"]
+    bench.log(f"final code {code}, DONE {1e6 * (result['done'] - result['release']):.3f} us "
+              "after reset release")
+    if not 0 < code < 127:
+        raise measure.MeasureError(f"final code {code} has no neighbour on one side")
+    f_below = bench.dco_frequency(code - 1, half=True, band=band)
+    f_above = bench.dco_frequency(code + 1, half=True, band=band)
+    f_high = bench.dco_frequency(code, half=True, band=band, supply_offset=PUSHING_STEP_V)
+    f_low = bench.dco_frequency(code, half=True, band=band, supply_offset=-PUSHING_STEP_V)
+    target = bench.target_mhz * 1e6
+    bench.log(f"code {code - 1} at {f_below / 1e6:.4f} MHz, code {code + 1} at "
+              f"{f_above / 1e6:.4f} MHz, HALF on")
+    print(f"target_margin_khz = {measure.target_margin(f_below, f_above, target) / 1e3:.2f}")
+    print(f"t_search_us = {1e6 * (result['done'] - result['release']):.4f}")
+    print(f"i_supply_ma = {1e3 * result['current']:.4f}")
+    print(f"pushing_mhz_per_v = {measure.pushing(f_high, f_low, 2 * PUSHING_STEP_V) / 1e6:.3f}")
+    print(f"delta_ns = {1e9 * result['delta']:.3f}")
+
+
+def ripple(bench):
+    band = bench.choose_band()
+    clean = bench.search(band)
+    rippled = bench.search(band, ripple=RIPPLE_V)
+    bench.log(f"clean code {clean['code']}, rippled code {rippled['code']}")
+    print(f"code_shift = {measure.code_shift(clean['code'], rippled['code'])}")
+
+
+def main(argv):
+    benches = {"calibrate": calibrate, "ripple": ripple}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m meridian_cal.bench {'|'.join(benches)}", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[1]](Bench())
+    except measure.MeasureError as error:
+        print(f"meridian: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,53 @@
+// Divide-by-32 counter and trial timing
+
+module counter (
+    input  logic pclk,
+    input  logic hold,
+    output logic div_d,
+    output logic ctrl,
+    output logic swap,
+    output logic pd_en,
+    output logic comp_clk
+);
+
+    // First count after the synchronised release, chosen so that DIV falls
+    // on the 17th prescaler edge (T/2 plus the release-to-DIV delay)
+    localparam logic [6:0] PRESET = 7'd1;
+
+    logic       running;
+    logic [6:0] count;
+    logic [6:0] next_count;
+
+    assign next_count = running ? count + 7'd1 : count;
+
+    // Asynchronous clear by HOLD, release synchronised to the prescaler clock
+    always_ff @(posedge pclk or posedge hold) begin
+        if (hold) begin
+            running <= 1'b0;
+            count   <= PRESET;
+        end else begin
+            running <= 1'b1;
+            count   <= next_count;
+        end
+    end
+
+    // Divided clock, high for the first half period after release
+    assign div_d = ~count[4];
+
+    // Quarter-period controls, each changing while REF and DIV are quiet
+    always_ff @(posedge pclk or posedge hold) begin
+        if (hold) begin
+            ctrl     <= 1'b0;
+            swap     <= 1'b0;
+            pd_en    <= 1'b0;
+            comp_clk <= 1'b0;
+        end else begin
+            ctrl     <= (next_count >= 7'd8  && next_count < 7'd24) ||
+                        (next_count >= 7'd40 && next_count < 7'd56);
+            swap     <= (next_count >= 7'd8  && next_count < 7'd40);
+            pd_en    <= (next_count >= 7'd9  && next_count < 7'd72);
+            comp_clk <= (next_count >= 7'd73);
+        end
+    end
+
+endmodule

@@ -1,0 +1,40 @@
+// Calibration logic top for d_cosim
+
+module meridian_logic (
+    input  logic [3:0]  in,
+    output logic [15:0] out
+);
+
+    logic       rst_n, ref_clk, pclk, comp_q;
+    logic       hold, half, done;
+    logic [6:0] code;
+    logic       div_d, ctrl, swap, pd_en, comp_clk;
+
+    // Unpack the single input vector
+    assign {rst_n, ref_clk, pclk, comp_q} = in;
+
+    // Comparator output high means the DCO period is long
+    sar sar_core (
+        .rst_n    (rst_n),
+        .ref_clk  (ref_clk),
+        .dco_slow (comp_q),
+        .hold     (hold),
+        .code     (code),
+        .half     (half),
+        .done     (done)
+    );
+
+    counter divider (
+        .pclk     (pclk),
+        .hold     (hold),
+        .div_d    (div_d),
+        .ctrl     (ctrl),
+        .swap     (swap),
+        .pd_en    (pd_en),
+        .comp_clk (comp_clk)
+    );
+
+    // Pack the single output vector; CP_RST follows HOLD
+    assign out = {code, half, hold, hold, pd_en, ctrl, swap, div_d, comp_clk, done};
+
+endmodule

@@ -1,0 +1,64 @@
+"""Tests of the bench driver's guards and its search summary."""
+
+import numpy as np
+import pytest
+
+from meridian_cal import bench, measure
+
+
+def test_bench_needs_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                 "SIGNOFF_TARGET_MHZ"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_DIR"):
+        bench.Bench()
+
+
+def test_bench_needs_the_verilated_library(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"),
+                        ("SIGNOFF_NETLIST", tmp_path / "n"), ("SIGNOFF_VDD", "1.8"),
+                        ("SIGNOFF_TARGET_MHZ", "433.92")):
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises(measure.MeasureError, match="meridian_logic.so"):
+        bench.Bench()
+
+
+def test_main_reports_usage():
+    assert bench.main(["bench"]) == 2
+    assert bench.main(["bench", "nokit"]) == 2
+
+
+def synthetic_search(vdd=1.8, code=37, delta=1.5e-9):
+    """A search record with known release, DONE, code, current and delta."""
+    tref, step = 295e-9, 0.1e-9
+    time = np.arange(0.0, 1.2e-6, step)
+    square = lambda start, period: np.where(((time - start) % period) < period / 2, vdd, 0.0)
+    refd = np.where(time >= 20e-9, square(20e-9, tref), 0.0)
+    release = 20e-9 + tref
+    hold = np.where((time > 30e-9) & (time < release), vdd, 0.0)
+    div = np.where(time < release + delta, vdd, square(release + delta, tref))
+    div[time < release] = vdd
+    rst_n = np.where(time >= 30e-9, vdd, 0.0)
+    done = np.where(time >= 1.0e-6, vdd, 0.0)
+    current = np.where((time >= 30e-9) & (time < 1.0e-6), -2.0e-3, -0.1e-3)
+    data = {"time": time, "v(rst_n)": rst_n, "v(done)": done, "i(vsup)": current,
+            "v(xdut.hold)": hold, "v(xdut.refd)": refd, "v(xdut.div)": div}
+    for bit in range(7):
+        data[f"v(code{bit})"] = np.full(time.shape, vdd if (code >> bit) & 1 else 0.0)
+    return data
+
+
+def test_summarise_search_known_answer():
+    result = bench.summarise_search(synthetic_search(), 1.8)
+    assert result["code"] == 37
+    assert result["done"] - result["release"] == pytest.approx(0.97e-6, abs=0.2e-9)
+    assert result["current"] == pytest.approx(2.0e-3, rel=1e-3)
+    assert result["delta"] == pytest.approx(1.5e-9, abs=0.1e-9)
+
+
+def test_summarise_search_fails_without_done():
+    data = synthetic_search()
+    data["v(done)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError, match="rise"):
+        bench.summarise_search(data, 1.8)
