@@ -6,7 +6,7 @@ RTL       := rtl/sar.sv rtl/counter.sv rtl/meridian_logic.sv
 CONFIG    := signoff/meridian_cal.toml
 PYTHON    ?= python3
 
-.PHONY: all logic test signoff calibrate sweep review clean
+.PHONY: all logic test check signoff calibrate sweep review clean
 
 all: logic
 
@@ -14,26 +14,37 @@ all: logic
 logic: $(BUILD)/meridian_logic.so
 
 # vlnggen names the library after the first .v file that it is given, so a
-# one-line wrapper pulls in the SystemVerilog sources.
+# one-line wrapper pulls in the SystemVerilog sources. The library is moved
+# into place, because overwriting it crashes any ngspice that has it loaded.
 $(BUILD)/meridian_logic.so: $(RTL)
 	mkdir -p $(BUILD)/vlnggen
 	rm -rf $(BUILD)/vlnggen/*
 	printf '`include "%s"\n' $(addprefix $(ROOT)/,$(RTL)) > $(BUILD)/vlnggen/meridian_logic.v
 	cd $(BUILD)/vlnggen && ngspice vlnggen -- -sv -Wno-fatal --top-module meridian_logic meridian_logic.v > vlnggen.log 2>&1
 	test -s $(BUILD)/vlnggen/meridian_logic.so || { cat $(BUILD)/vlnggen/vlnggen.log; exit 1; }
-	cp $(BUILD)/vlnggen/meridian_logic.so $@
+	cp $(BUILD)/vlnggen/meridian_logic.so $@.new
+	mv $@.new $@
 
 # Unit tests of the measurement code
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off
+# Whole sign-off on every configuration, then the open items
 signoff: logic
-	signoff run $(CONFIG)
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$status
+
+# Tests, then the sign-off
+check: test signoff
 
 # One calibration at typical
 calibrate: logic
 	signoff sim $(CONFIG) calibrate --corner tt --at target_mhz=433.92
+
+# Sweep of all 128 codes at typical, recorded in doc/records and doc/plots
+sweep:
+	signoff sim $(CONFIG) sweep --corner tt
 
 clean:
 	rm -rf $(BUILD)

@@ -40,8 +40,10 @@ XLOAD ck 0 0 vdd vdd ckn sky130_fd_sc_hd__inv_2
 
 .save v(tankp) v(tankn)
 
+.tran 2p {tstop}
+
 .control
-tran 2p {tstop}
+run
 let vd = v(tankp) - v(tankn)
 set wr_singlescale
 set wr_vecnames

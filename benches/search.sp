@@ -4,10 +4,12 @@
 VSUP vsup 0 dc {vdd} pulse({vdd - ripple/2} {vdd + ripple/2} {ripple_delay} 1n 1n {tref/2 - 1n} {tref})
 RSUP vsup vdd 2
 
-* Reference, divided by 128 off-block, and reset release 10 ns after its first rising edge
-VREF refsrc 0 pulse(0 {vdd} 20n 200p 200p {tref/2 - 200p} {tref})
+* Reference, divided by 128 off-block, and reset release 10 ns after a rising edge.
+* Reset is held over one falling and one rising edge so that the logic's
+* asynchronous resets, which see no edge at time zero, are applied by the clock.
+VREF refsrc 0 pulse({vdd} 0 10n 200p 200p {tref/2 - 200p} {tref})
 RREF refsrc ref 100
-VRST rstsrc 0 pulse(0 {vdd} 30n 200p 200p 1 2)
+VRST rstsrc 0 pulse(0 {vdd} {10n + tref/2 + 10n} 200p 200p 1 2)
 RRST rstsrc rst_n 100
 
 * Bias current with its source impedance
@@ -32,8 +34,10 @@ XLD done 0 0 vdd vdd ncd sky130_fd_sc_hd__inv_1
 .save v(ref) v(rst_n) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
 + v(xdut.refd) v(xdut.div) v(xdut.hold) i(vsup)
 
+.tran 10p {tstop}
+
 .control
-tran 10p {tstop}
+run
 set wr_singlescale
 set wr_vecnames
 wrdata search.dat v(ref) v(rst_n) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(xdut.refd) v(xdut.div) v(xdut.hold) i(vsup)

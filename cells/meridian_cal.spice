@@ -10,7 +10,11 @@ XBIAS VDD VSS EN IBIAS VBN VBNC VBP VBPC VR bias
 XDCO VDD VSS EN VBN TANKP TANKN CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF B1 B0 CK dco
 XCOIL TANKP TANKN coil
 XDIV4 VDD VSS CK HOLD PCLK div4
-XRETIME VDD VSS PCLK DIV_D DIV retime
+* DIV is retimed on the falling prescaler edge. The first rising edge comes
+* one to two DCO periods after HOLD falls, so the falling edge half a
+* prescaler period earlier than the 17th rising edge keeps delta within 2.5 ns.
+XPCLKB PCLK VSS VSS VDD VDD PCLKB sky130_fd_sc_hd__inv_1
+XRETIME VDD VSS PCLKB DIV_D DIV retime
 XREFBUF VDD VSS REF REFD refbuf
 XPD VDD VSS REFD DIV CTRL SWAP PD_EN UP UPB DN DNB pd
 XCP VDD VSS VBP VBPC VBN VBNC UP UPB DN DNB CP_RST VR VC VCR cp
@@ -28,10 +32,10 @@ ALOGIC [d_rst_n d_ref d_pclk d_comp_q]
 +  ~d_hold ~d_cp_rst ~d_pd_en ~d_ctrl ~d_swap ~d_div_d ~d_comp_clk ~d_done] meridian_logic
 
 * Outputs of the logic
-* Each output leaves inverted and is restored by a kit inverter on the
-* analog supply, so levels and edges follow a rippled VDD.
-AOUT [~d_code6 ~d_code5 ~d_code4 ~d_code3 ~d_code2 ~d_code1 ~d_code0 ~d_half
-+ ~d_hold ~d_cp_rst ~d_pd_en ~d_ctrl ~d_swap ~d_div_d ~d_comp_clk ~d_done]
+* The logic drives each digital node inverted, and a kit inverter on the
+* analog supply restores it, so levels and edges follow a rippled VDD.
+AOUT [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_half
++ d_hold d_cp_rst d_pd_en d_ctrl d_swap d_div_d d_comp_clk d_done]
 + [CODE6_B CODE5_B CODE4_B CODE3_B CODE2_B CODE1_B CODE0_B HALF_B
 +  HOLD_B CP_RST_B PD_EN_B CTRL_B SWAP_B DIV_D_B COMP_CLK_B DONE_B] from_logic
 .model from_logic dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)

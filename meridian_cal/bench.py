@@ -7,6 +7,7 @@ Run by signoff as a command bench, once per corner and target:
 """
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -19,7 +20,7 @@ BAND_CENTRE_MHZ = 433.92
 PUSHING_STEP_V = 0.05
 RIPPLE_V = 0.05
 DCO_RUN_S = 260e-9
-SEARCH_STOP_MARGIN_S = 140e-9
+SEARCH_STOP_MARGIN_S = 100e-9
 
 
 def environment(name):
@@ -32,28 +33,27 @@ def environment(name):
 class Bench:
     """One corner's runs in its own folder."""
 
-    def __init__(self):
+    def __init__(self, search=True):
         self.root = Path.cwd()
         self.folder = Path(environment("SIGNOFF_DIR"))
         self.header = Path(environment("SIGNOFF_HEADER"))
         self.netlist = Path(environment("SIGNOFF_NETLIST"))
         self.vdd = float(environment("SIGNOFF_VDD"))
-        self.target_mhz = float(environment("SIGNOFF_TARGET_MHZ"))
+        self.corner = environment("SIGNOFF_CORNER")
+        self.target_mhz = float(environment("SIGNOFF_TARGET_MHZ")) if search else None
         self.library = self.root / "build" / "meridian_logic.so"
-        if not self.library.is_file():
+        if search and not self.library.is_file():
             raise measure.MeasureError(f"{self.library} is missing; run 'make logic' first")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise measure.MeasureError(f"{path} is missing")
-        self.runs = 0
 
     def log(self, text):
         print(f"meridian: {text}", flush=True)
 
-    def compose(self, template, params, includes=()):
+    def compose(self, template, name, params, includes=()):
         """Write a runnable deck from a bench template and return its folder."""
-        self.runs += 1
-        folder = self.folder / f"run{self.runs:02d}_{Path(template).stem}"
+        folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         text = (self.root / template).read_text().replace("$ROOT", str(self.root))
         body = text.splitlines()
@@ -65,7 +65,8 @@ class Bench:
         return folder
 
     def simulate(self, folder, minutes):
-        """Run ngspice in a folder and fail on any error."""
+        """Run ngspice in a folder and fail on any error; returns its CPU seconds."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(folder / "run.log", "w") as log:
             try:
                 result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
@@ -79,13 +80,16 @@ class Bench:
             lowered = line.lower()
             if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
                 raise measure.MeasureError(f"{folder.name}: {line.strip()}")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     def dco_frequency(self, code, half, band, supply_offset=0.0):
         """Frequency in Hz of the DCO alone at one code, from a short run."""
         bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(7)}
         params = dict(bits, half=int(half), band_b1=(band >> 1) & 1, band_b0=band & 1,
                       supply_offset=supply_offset, tstop=DCO_RUN_S)
-        folder = self.compose("benches/dco_short.sp", params)
+        name = f"dco_b{band}_c{code:03d}_h{int(half)}_s{round(supply_offset * 1e3):+d}"
+        folder = self.compose("benches/dco_short.sp", name, params)
         self.simulate(folder, minutes=10)
         data = measure.read_table(folder / "dco.dat")
         return measure.frequency(data["time"], data["vd"], start=DCO_RUN_S / 2)
@@ -104,12 +108,15 @@ class Bench:
     def search(self, band, ripple=0.0):
         """Search from reset release; returns code, times, current and delta."""
         tref = 128 / (self.target_mhz * 1e6)
-        stop = 30e-9 + 22.5 * tref + SEARCH_STOP_MARGIN_S
+        stop = 20e-9 + 0.5 * tref + 22.5 * tref + SEARCH_STOP_MARGIN_S
         params = dict(tref=tref, ripple=ripple, ripple_delay=20e-9, band_b1=(band >> 1) & 1,
                       band_b0=band & 1, tstop=stop)
-        folder = self.compose("benches/search.sp", params, includes=["cells/meridian_cal.spice"])
+        name = f"search_r{round(ripple * 1e3)}"
+        folder = self.compose("benches/search.sp", name, params,
+                              includes=["cells/meridian_cal.spice"])
         self.log(f"search at {self.target_mhz} MHz, band {band}, ripple {ripple * 1e3:.0f} mV")
-        self.simulate(folder, minutes=45)
+        seconds = self.simulate(folder, minutes=45)
+        self.log(f"search took {seconds / 60:.1f} CPU minutes at {self.corner}")
         return summarise_search(measure.read_table(folder / "search.dat"), self.vdd)
 
 

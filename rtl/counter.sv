@@ -10,8 +10,9 @@ module counter (
     output logic comp_clk
 );
 
-    // First count after the synchronised release, chosen so that DIV falls
-    // on the 17th prescaler edge (T/2 plus the release-to-DIV delay)
+    // First count after the synchronised release. DIV_D falls after the 16th
+    // prescaler edge and is retimed on the falling edge that follows, which
+    // is T/2 after release less the prescaler's start-up delay.
     localparam logic [6:0] PRESET = 7'd1;
 
     logic       running;
@@ -34,7 +35,10 @@ module counter (
     // Divided clock, high for the first half period after release
     assign div_d = ~count[4];
 
-    // Quarter-period controls, each changing while REF and DIV are quiet
+    // Quarter-period controls, each changing while REF and DIV are quiet.
+    // SWAP is high for the second period, so with DIV leading REF (delta
+    // below zero) the pump capacitor first swings down, towards the
+    // buffer's input range.
     always_ff @(posedge pclk or posedge hold) begin
         if (hold) begin
             ctrl     <= 1'b0;
@@ -44,7 +48,7 @@ module counter (
         end else begin
             ctrl     <= (next_count >= 7'd8  && next_count < 7'd24) ||
                         (next_count >= 7'd40 && next_count < 7'd56);
-            swap     <= (next_count >= 7'd8  && next_count < 7'd40);
+            swap     <= (next_count >= 7'd40);
             pd_en    <= (next_count >= 7'd9  && next_count < 7'd72);
             comp_clk <= (next_count >= 7'd73);
         end

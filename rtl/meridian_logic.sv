@@ -13,11 +13,11 @@ module meridian_logic (
     // Unpack the single input vector
     assign {rst_n, ref_clk, pclk, comp_q} = in;
 
-    // Comparator output high means the DCO period is long
+    // Comparator output high means the DIV period is short: the DCO is fast
     sar sar_core (
         .rst_n    (rst_n),
         .ref_clk  (ref_clk),
-        .dco_slow (comp_q),
+        .dco_slow (~comp_q),
         .hold     (hold),
         .code     (code),
         .half     (half),

@@ -18,7 +18,7 @@ def test_bench_needs_the_verilated_library(monkeypatch, tmp_path):
     monkeypatch.chdir(tmp_path)
     for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"),
                         ("SIGNOFF_NETLIST", tmp_path / "n"), ("SIGNOFF_VDD", "1.8"),
-                        ("SIGNOFF_TARGET_MHZ", "433.92")):
+                        ("SIGNOFF_TARGET_MHZ", "433.92"), ("SIGNOFF_CORNER", "tt")):
         monkeypatch.setenv(name, str(value))
     with pytest.raises(measure.MeasureError, match="meridian_logic.so"):
         bench.Bench()
@@ -62,3 +62,15 @@ def test_summarise_search_fails_without_done():
     data["v(done)"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError, match="rise"):
         bench.summarise_search(data, 1.8)
+
+
+def test_step_statistics_both_orders():
+    from meridian_cal import sweep
+    frequencies = {0: 440.0e6, 1: 439.6e6, 2: 439.3e6, 4: 438.0e6}
+    mean, smallest, largest = sweep.step_statistics(frequencies)
+    assert (smallest, largest) == (pytest.approx(0.3e6), pytest.approx(0.4e6))
+    assert mean == pytest.approx(0.35e6)
+    reversed_order = dict(sorted(frequencies.items(), reverse=True))
+    assert sweep.step_statistics(reversed_order) == pytest.approx((mean, smallest, largest))
+    with pytest.raises(measure.MeasureError):
+        sweep.step_statistics({5: 1.0})

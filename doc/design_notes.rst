@@ -1,0 +1,88 @@
+Design notes
+============
+
+Each entry is a design failure met while building meridian-cal, with its cause
+and its fix.
+
+Logic saw no reset at time zero
+-------------------------------
+
+The SAR's registers came up unreset in the first d_cosim runs, so HOLD started
+low. Cause: the asynchronous resets are written as ``negedge rst_n``, and a
+reset input that is already low at time zero gives Verilator no edge. Fix: the
+search bench holds RST_N low across one falling and one rising edge of REF, so
+every register is reset through its clock, as it would be in silicon.
+
+Double inversion at the logic's outputs
+---------------------------------------
+
+The first top level marked the logic's outputs inverted both at the d_cosim
+instance and at the DAC bridges, so every control reached the analog blocks
+with the wrong sense after the kit inverters. Fix: the inversion is made once,
+at the d_cosim instance, and a kit inverter restores it.
+
+Library overwritten under a running search
+------------------------------------------
+
+A search crashed with a segmentation fault after 15 minutes. Cause: the
+Verilated library was rebuilt in place while ngspice had it loaded, and
+overwriting a mapped shared object corrupts the running process. Fix: the
+Makefile copies the new library beside the old one and moves it into place, so
+a running simulation keeps its own copy.
+
+DCO did not start at ss_cold
+----------------------------
+
+The first complementary core used standard-Vt pairs (pfet_01v8 W=60 L=0.15,
+nfet_01v8 W=24 L=0.15) over an enable switch and the 1 mA tail. At ss, -20 C
+the PMOS and NMOS thresholds add to about 1.65 V, above the 1.62 V supply, so
+the stack carried only 0.16 to 0.19 mA and a differential kick decayed with a
+14 ns time constant. Wider or longer devices did not help. At tt the tail sat
+in triode at about 0.54 mA, and code 127 took 262 ns to reach 90% of its
+amplitude. Fix: see the DCO entry that follows.
+
+Pump source and sink did not match
+----------------------------------
+
+The first zero-mismatch threshold at tt was -98 ps with DIV 2.5 ns late. The
+source steps were 4.5% larger than the sink steps in the transient, because
+the PMOS unit's drain does not sit at VC and the standard-Vt PMOS cascode has
+little output resistance at 1.62 V. With DIV 2.5 ns early, the sign that the
+search uses (see the entry on delta), the same run gives +36 ps.
+
+Pump headroom with standard-Vt PMOS
+-----------------------------------
+
+pfet_01v8 needs 1.1 to 1.2 V of source-gate voltage at ss_cold for L of
+0.25 um and more, so a conventional cascoded source does not fit in 1.62 V.
+Fix: the PMOS unit is W=80 L=0.18 and its cascode sits in its own well with
+the body tied to its source. The cascode gates come from resistor drops in the
+reference branches, so no extra branch current is needed.
+
+Dump buffer range and gain
+--------------------------
+
+No single-pair OTA covered VR +/- 0.3 V at ss_cold. Fix: an NMOS-input
+five-transistor buffer, with VR at 0.6 VDD, so the buffer covers the downward
+swing of VC. The first buffer had 17 dB of loop gain and DUMP trailed VC by
+10 to 15 mV. Fix: input pair W=20 L=1 and load W=20 L=0.5 give 33 dB, and a
+1 pF MIM capacitor holds DUMP while the buffer slews during a pulse.
+
+Steering switch cut off at ss_cold
+----------------------------------
+
+A lone PMOS steering switch stopped conducting near 0.6 V at ss_cold. Fix:
+transmission gates for steering and for the reset switches.
+
+Delta and the sign of the first swing
+-------------------------------------
+
+The prescaler's first rising edge comes one DCO period plus 238 ps after the
+first DCO edge that follows HOLD's fall, so with DIV retimed on a rising
+prescaler edge delta would lie between 2.5 and 4.8 ns, beyond the 2.5 ns bound.
+Fix: DIV is retimed on the falling prescaler edge, half a prescaler period
+earlier, which puts delta between about -2.1 and +0.2 ns. DIV then mostly
+leads REF, which would swing VC up first, away from the buffer's input range.
+So SWAP is high in the second reference period rather than the first. The
+weights stay (-, -, +, +) in the sense of the measurement, a comparator output
+high now means a fast DCO, and the logic reads it so.

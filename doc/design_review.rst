@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was built, by readers who had only
+the specification and the plan. Each finding below is a concrete failing
+case. Every fix is in the design, no specification limit was eased, and the
+last column names the test or run that covers the finding. A run marked as
+recorded is a make target whose result is kept in ``doc/records/``. Where a
+run has not been made yet, the entry says so, and the item is on the pending
+list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The SAR truncated. A trial kept its bit while the DCO was fast, so the
+       search ended on the highest code above the target. With a 10 ps search
+       step (27 kHz low) and f(c) = 433.936 MHz, a 433.92 MHz target ended at
+       c - 1 with a margin of -16 kHz.
+     - serious
+     - A half-LSB cell (HALF, 5.1 fF differential) is off during the trials
+       and switched on with DONE, so each trial at code k tests code k - 1/2
+       and the search rounds to the nearest code.
+     - Row target_typical (calibrate at 433.05, 433.92 and 434.79 MHz), and
+       the recorded rounding runs ``make review-rounding`` at a target 0.1
+       code above and below a code's frequency.
+   * - 2
+     - The pulse sum measured low half-periods instead of periods. Each ps of
+       rise against fall skew moved the threshold by 2 ps, and ripple locked
+       to REF timed the DCO at one supply level only.
+     - serious
+     - The pulses are weighted (-, -, +, +) over F1, R1, F2 and R2, so each
+       term compares an edge with the same edge one period later. SWAP
+       exchanges UP and DN from T/4 to 5T/4, and CTRL only inverts the
+       detector's inputs.
+     - Row ripple_code_shift at every corner, and the recorded tvc run
+       ``make review-duty`` with a 0.1% duty-cycle error on REF, which must
+       move the threshold by less than 5 ps.
+   * - 3
+     - The comparator's reference was VR. Kickback of 20 to 35 fC moved the
+       pump capacitor by 20 to 33 mV but the decoupled VR by 2 to 3.5 mV, a
+       threshold shift of 55 to 300 ps.
+     - serious
+     - A replica capacitor VCR, equal to VC and reset to VR by an identical
+       switch, drives the comparator's other input.
+     - Row threshold at ss_cold and ff_hot, and the zero-mismatch threshold at
+       every corner, ``make review-threshold``.
+   * - 4
+     - The pump's steering nodes shared 15 to 22 fF of charge with VC at every
+       switch-over, 50 to 75 ps of threshold.
+     - serious
+     - The dump node is held at VC by a unity-gain buffer, and the pump
+       capacitor is 2 pF.
+     - Rows buffer_stability and threshold.
+   * - 5
+     - The two-search ripple run passed the 30-minute limit of one run, and
+       the CI budget left out the short runs and the faults.
+     - serious
+     - At most 200 transistors in the search, ``minutes = 60`` for one search
+       and 90 for two, frequency runs on the DCO alone, coarse band choice,
+       and faults on short or single-corner rows.
+     - The search's transistor count and the CPU minutes of one search at tt
+       and ss_cold, ``make review-cpu``, recorded in the README together with
+       the wall time of CI.
+   * - 6
+     - HOLD stopped the prescaler clock at count 80, so a synchronous clear
+       of the counter never saw an edge and the next trial started with DIV
+       low.
+     - minor
+     - HOLD clears the counter asynchronously, and its release is
+       synchronised to the prescaler clock with a preset that keeps delta.
+     - The calibrate runs. The logic's self-checking bench, which must check
+       a zero count at every release, is not built yet.
+   * - 7
+     - delta could reach about 2.5 ns at ss_cold against the 1.7 ns budget.
+     - minor
+     - delta is bounded at 2.5 ns, the threshold bench runs at 2.5 ns, and
+       calibrate prints delta_ns at each corner.
+     - calibrate's delta_ns, held to 2.5 ns by the project row delta_bound
+       at every corner.
+   * - 8
+     - The code step is not 330 kHz at the corners: about 267 kHz at ff_hot
+       and 380 kHz at ss_cold from the MIM corners.
+     - minor
+     - Steps are stated per corner. The threshold limit stays at 112 ps.
+     - ``make sweep`` at tt, and rows band_high_margin and band_low_margin.
+   * - 9
+     - The comparator budget left out the latch and the input pair's 110 fF
+       load on VC.
+     - minor
+     - The 1.2 mV budget covers the whole comparator, converted with the
+       loaded capacitance.
+     - Row threshold.
