@@ -6,7 +6,8 @@ RTL       := rtl/sar.sv rtl/counter.sv rtl/meridian_logic.sv
 CONFIG    := signoff/meridian_cal.toml
 PYTHON    ?= python3
 
-.PHONY: all logic test check signoff calibrate sweep review clean
+.PHONY: all logic test check signoff calibrate sweep review review-threshold review-duty \
+        review-rounding review-cpu clean
 
 all: logic
 
@@ -45,6 +46,12 @@ calibrate: logic
 # Sweep of all 128 codes at typical, recorded in doc/records and doc/plots
 sweep:
 	signoff sim $(CONFIG) sweep --corner tt
+
+# Review runs, too long for CI, recorded in doc/records
+review: review-threshold review-duty review-rounding review-cpu
+
+review-threshold review-duty review-rounding review-cpu: logic
+	$(PYTHON) -m meridian_cal.review $(subst review-,,$@)
 
 clean:
 	rm -rf $(BUILD)

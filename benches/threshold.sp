@@ -12,6 +12,7 @@
 .param dt_ps=0
 .param tdiv={period + dt_ps*1p}
 .param edge=100p
+.param ref_duty=0.5
 
 * supplies
 VDD vdd 0 {vdd}
@@ -21,7 +22,7 @@ VDDL vddl 0 {vdd}
 IB vdd ib 100u
 
 * reference, inverted by the driver
-VREF refn 0 PULSE(0 {vdd} {t0 + period/2 - edge/2} {edge} {edge} {period/2 - edge} {period})
+VREF refn 0 PULSE(0 {vdd} {t0 + ref_duty*period - edge/2} {edge} {edge} {(1 - ref_duty)*period - edge} {period})
 X1 refn 0 0 vdd vdd refd sky130_fd_sc_hd__inv_1
 
 * divided clock, starting high and early by 2.5 ns, the sign that the search uses

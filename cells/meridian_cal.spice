@@ -3,7 +3,8 @@
 .subckt meridian_cal VDD VSS RST_N REF IBIAS B1 B0 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF DONE TANKP TANKN
 
 * Enable from reset
-XEN RST_N VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_1
+XEN1 RST_N VSS VSS VDD VDD EN_B sky130_fd_sc_hd__inv_1
+XEN2 EN_B VSS VSS VDD VDD EN sky130_fd_sc_hd__inv_1
 
 * Analog blocks
 XBIAS VDD VSS EN IBIAS VBN VBNC VBP VBPC VR bias

@@ -86,3 +86,12 @@ leads REF, which would swing VC up first, away from the buffer's input range.
 So SWAP is high in the second reference period rather than the first. The
 weights stay (-, -, +, +) in the sense of the measurement, a comparator output
 high now means a fast DCO, and the logic reads it so.
+
+Shorter detector reset raised the threshold
+-------------------------------------------
+
+To save four transistors, the detector's reset delay chain was cut from a nor,
+three inverters and a nand to a nor, one inverter and a nand. The
+zero-mismatch threshold at tt moved from +36 ps to +89 ps, so the overlap of
+UP and DN after a pair of edges matters to the pump's matching. Fix: the chain
+was restored.

@@ -82,8 +82,8 @@ list (``signoff/pending``).
      - minor
      - delta is bounded at 2.5 ns, the threshold bench runs at 2.5 ns, and
        calibrate prints delta_ns at each corner.
-     - calibrate's delta_ns, held to 2.5 ns by the project row delta_bound
-       at every corner.
+     - calibrate's delta_ns, held within 2.5 ns by the project row
+       delta_bound at every corner.
    * - 8
      - The code step is not 330 kHz at the corners: about 267 kHz at ff_hot
        and 380 kHz at ss_cold from the MIM corners.
@@ -97,3 +97,48 @@ list (``signoff/pending``).
      - The 1.2 mV budget covers the whole comparator, converted with the
        loaded capacitance.
      - Row threshold.
+
+A second reading of the plan and the specification found three more cases.
+They were checked against the design as built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - HOLD's fall starts the divider, so every delay from REF to HOLD adds to
+       delta. In simulation HOLD comes from Verilator through a bridge and a
+       kit inverter. Routed logic adds about 1 ns at typical and 2 ns at
+       ss_cold, and nothing held delta to its bound, so a delta of 4.5 ns
+       would have passed every row.
+     - serious
+     - The project row delta_bound holds delta within 2.5 ns at every corner.
+       DIV is retimed on the falling prescaler edge, which places delta
+       between about -2.1 and +0.2 ns with the Verilated logic, so about 2 ns
+       of routed delay still fits. When the logic is routed, HOLD's release
+       must be launched by a transistor-level flop clocked by REF, outside the
+       routed logic, with refbuf matched to that path.
+     - Row delta_bound. The launch flop is on the pending list
+       (routed_hold_launch).
+   * - 11
+     - The threshold row is judged on the schematic, in the configuration of
+       kind models, while the specification sets 112 ps on the extracted path.
+       Layout coupling of 3 mV more onto VC than onto VCR adds 30 ps.
+     - serious
+     - A configuration of kind analog for the drawn tvc, with DRC, LVS and the
+       112 ps row on the extracted netlist at ss_cold and ff_hot, comes with
+       the layout.
+     - On the pending list (tvc_layout, tvc_analog_configuration).
+   * - 12
+     - At ff_hot one code is 267 kHz, 181 ps, so half a code is 91 ps. A path
+       within the 112 ps row can still leave the target outside the final
+       code's neighbours there.
+     - serious
+     - The project row threshold_ff_hot holds the threshold within 90 ps
+       (mean and 3 sigma, 30 samples) at ff_hot, beside the locked row.
+     - Row threshold_ff_hot.

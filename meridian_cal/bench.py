@@ -117,7 +117,9 @@ class Bench:
         self.log(f"search at {self.target_mhz} MHz, band {band}, ripple {ripple * 1e3:.0f} mV")
         seconds = self.simulate(folder, minutes=45)
         self.log(f"search took {seconds / 60:.1f} CPU minutes at {self.corner}")
-        return summarise_search(measure.read_table(folder / "search.dat"), self.vdd)
+        result = summarise_search(measure.read_table(folder / "search.dat"), self.vdd)
+        result["cpu_minutes"] = seconds / 60
+        return result
 
 
 def summarise_search(data, vdd):
@@ -167,6 +169,7 @@ def calibrate(bench):
     print(f"i_supply_ma = {1e3 * result['current']:.4f}")
     print(f"pushing_mhz_per_v = {measure.pushing(f_high, f_low, 2 * PUSHING_STEP_V) / 1e6:.3f}")
     print(f"delta_ns = {1e9 * result['delta']:.3f}")
+    print(f"search_cpu_min = {result['cpu_minutes']:.1f}")
 
 
 def ripple(bench):
