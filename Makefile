@@ -6,7 +6,7 @@ RTL       := rtl/sar.sv rtl/counter.sv rtl/meridian_logic.sv
 CONFIG    := signoff/meridian_cal.toml
 PYTHON    ?= python3
 
-.PHONY: all logic test check signoff calibrate sweep review review-threshold review-duty \
+.PHONY: all deps logic test check signoff calibrate sweep review review-threshold review-duty \
         review-rounding review-cpu clean
 
 all: logic
@@ -26,8 +26,13 @@ $(BUILD)/meridian_logic.so: $(RTL)
 	cp $(BUILD)/vlnggen/meridian_logic.so $@.new
 	mv $@.new $@
 
+# Python packages of the benches, the model and the tests
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check \
+	    numpy scipy pytest matplotlib
+
 # Unit tests of the measurement code
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off on every configuration, then the open items
@@ -39,12 +44,12 @@ signoff: logic
 # Tests, then the sign-off
 check: test signoff
 
-# One calibration at typical
-calibrate: logic
+# One calibration at typical: final code, its frequency, search time
+calibrate: deps logic
 	signoff sim $(CONFIG) calibrate --corner tt --at target_mhz=433.92
 
 # Sweep of all 128 codes at typical, recorded in doc/records and doc/plots
-sweep:
+sweep: deps
 	signoff sim $(CONFIG) sweep --corner tt
 
 # Review runs, too long for CI, recorded in doc/records

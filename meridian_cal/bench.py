@@ -157,6 +157,7 @@ def calibrate(bench):
               "after reset release")
     if not 0 < code < 127:
         raise measure.MeasureError(f"final code {code} has no neighbour on one side")
+    f_final = bench.dco_frequency(code, half=True, band=band)
     f_below = bench.dco_frequency(code - 1, half=True, band=band)
     f_above = bench.dco_frequency(code + 1, half=True, band=band)
     f_high = bench.dco_frequency(code, half=True, band=band, supply_offset=PUSHING_STEP_V)
@@ -164,6 +165,8 @@ def calibrate(bench):
     target = bench.target_mhz * 1e6
     bench.log(f"code {code - 1} at {f_below / 1e6:.4f} MHz, code {code + 1} at "
               f"{f_above / 1e6:.4f} MHz, HALF on")
+    print(f"final_code = {code}")
+    print(f"f_final_mhz = {f_final / 1e6:.4f}")
     print(f"target_margin_khz = {measure.target_margin(f_below, f_above, target) / 1e3:.2f}")
     print(f"t_search_us = {1e6 * (result['done'] - result['release']):.4f}")
     print(f"i_supply_ma = {1e3 * result['current']:.4f}")
