@@ -95,3 +95,25 @@ three inverters and a nand to a nor, one inverter and a nand. The
 zero-mismatch threshold at tt moved from +36 ps to +89 ps, so the overlap of
 UP and DN after a pair of edges matters to the pump's matching. Fix: the chain
 was restored.
+
+Search over its CPU budget
+--------------------------
+
+One search at tt took 40.9 CPU minutes against a budget of 30 (calibrate at
+tt, 433.92 MHz). The search holds 211 transistors against a budget of 200.
+Short runs of the whole circuit showed that ngspice spends about the same time
+on an idle transistor as on a switching one: 160 ns with the DCO still off cost
+3.8 ms a time point, and neither ``bypass`` nor KLU nor a looser ``reltol``
+changed that by more than a few percent. Two transistors were saved by
+driving EN through two kit inverters and four by shortening refbuf to two
+stages. The budget stays missed. The calibrate runs fit in their 60 minutes,
+and a two-search ripple run is close to its 90.
+
+Duty-cycle error still moves the threshold
+------------------------------------------
+
+A 0.1% duty-cycle error on REF moved the zero-mismatch threshold at tt by
+12.5 ps, against the 5 ps that the review asks for (make review-duty). The
+weights cancel the edge shift itself, but the falling-edge pulses grow by
+295 ps, and the pump's source and sink steps differ, so the error follows
+the pulse width. It closes with the pump's matching.

@@ -59,7 +59,7 @@ class Bench:
         body = text.splitlines()
         lines = [body[0], f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {self.root / path}" for path in includes]
-        lines += [f".param {name}={value}" for name, value in params.items()]
+        lines += [f".param {key}={value}" for key, value in params.items()]
         lines += body[1:]
         (folder / "run.sp").write_text("\n".join(lines) + "\n")
         return folder

@@ -26,7 +26,35 @@ on with DONE, so the search rounds to the nearest code.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor-level netlists with
+junction areas and estimated wire loads, kit cells extracted from the kit's
+layout), not from an extracted layout or a model. The run that made each is
+named beside it. `sim` stands for `signoff sim signoff/meridian_cal.toml`.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Target margin, 433.92 MHz, tt | 326.5 kHz (code 64) | at least 0 | `sim calibrate --corner tt --at target_mhz=433.92` |
+| Search time from reset release, tt | 6.627 us | at most 8.5 us | same run |
+| Calibration-mode supply current, tt | 1.543 mA | below 3.4 mA | same run |
+| Supply pushing at the final code, tt | 0.561 MHz/V | below 5 MHz/V (stretch) | same run |
+| delta, last trial, tt | -0.405 ns | within 2.5 ns | same run |
+| f(code 8) of the selected band, tt, ss_cold, ff_hot | 453.48, 460.82, 450.43 MHz | at least 434.79 MHz | `sim band --corner C` |
+| f(code 119) of the selected band, tt, ss_cold, ff_hot | 416.87, 417.87, 418.54 MHz | at most 433.05 MHz | `sim band --corner C` |
+| DCO start-up to 90%, codes 0 and 127, ss_cold | 60.5 and 70.2 ns | at most 200 ns | `sim startup --corner ss_cold` |
+| Dump buffer phase margin, tt, ss_cold, ff_hot | 131.1, 141.2, 122.2 deg | at least 60 deg | `sim stability --corner C` |
+| Threshold at zero mismatch, tt, ss_cold, ff_hot | +35.9, +201.6, +107.8 ps | within 112 ps (mean and 3 sigma) | `make review-threshold` |
+| Code step at tt, mean, smallest, largest | 330.2, 178.0, 584.0 kHz | | `make sweep` |
+| Transistors in the search | 211 | budget 200 | `python3 -m meridian_cal.netlist` |
+| CPU minutes of one search, tt | 40.9 | budget 30 | the calibrate run above |
+
+CI_RESULTS
+
+The threshold is the open figure of this release: the pump's source and sink
+steps differ by a few percent at the corners, so the threshold misses the
+112 ps row at ss_cold and ff_hot even before mismatch. It stands in
+`signoff/pending` with its figures. The search is over its budgets of 200
+transistors and 30 CPU minutes, because ngspice pays about 17 us for every
+transistor at every time point whether it switches or not.
 
 ## Running it
 
