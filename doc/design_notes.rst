@@ -39,7 +39,29 @@ the PMOS and NMOS thresholds add to about 1.65 V, above the 1.62 V supply, so
 the stack carried only 0.16 to 0.19 mA and a differential kick decayed with a
 14 ns time constant. Wider or longer devices did not help. At tt the tail sat
 in triode at about 0.54 mA, and code 127 took 262 ns to reach 90% of its
-amplitude. Fix: see the DCO entry that follows.
+amplitude. Fix: the cross-coupled pairs are low-Vt kit devices
+(pfet_01v8_lvt W=200 L=0.35, nfet_01v8_lvt W=48 L=0.15), which give a
+small-signal loop gain of about 3.3 at ss_cold before start-up, and the enable
+acts on the tail gate instead of in series with the tail, so the tail keeps
+the whole headroom. The fixed MIM was trimmed for the pairs' larger
+capacitance. Start-up at ss_cold is now 60 and 70 ns at codes 0 and 127
+(startup at ss_cold). The tail still runs partly in triode at ss_cold, at
+about 0.7 to 0.8 mA.
+
+Tail gate settled slowly
+------------------------
+
+With the tail-gate pass device's n-well on VDD, body effect left it so little
+drive at ss_cold that the tail gate took about 100 ns to reach VBN, and the
+enable kick died away before the pair had gain. Fix: the pass device is W=4
+with its own n-well on VBN, and the gate settles in about 20 ns.
+
+Band choice window too short at ss_cold
+---------------------------------------
+
+The band-choice runs of the band and startup benches counted 30 periods from
+120 ns, which band 3 (about 373 MHz at ss_cold) could not fit in its run, so
+the measurement found nothing. Fix: they count 20 periods from 100 ns.
 
 Pump source and sink did not match
 ----------------------------------
@@ -117,3 +139,34 @@ A 0.1% duty-cycle error on REF moved the zero-mismatch threshold at tt by
 weights cancel the edge shift itself, but the falling-edge pulses grow by
 295 ps, and the pump's source and sink steps differ, so the error follows
 the pulse width. It closes with the pump's matching.
+
+Prescaler release racing the DCO clock
+--------------------------------------
+
+When HOLD falls within about 50 ps after a rising DCO edge, the precharged
+node of the prescaler's first stage is only partly discharged, and the first
+prescaler edge can come up to 9 ps early. Fix: reset acts on that node alone,
+and only in a state the divider passes through anyway, so only the first edge
+moves and no DIV edge does. The DCO's start phase already moves delta by up to
+one DCO period, and the weights cancel a fixed delta.
+
+Pump current below 100 uA
+-------------------------
+
+The W=4 L=1 bias unit needs about 0.5 V of drain voltage at 100 uA, so the
+cascoded copies in the pump run at about 0.3 V and deliver about 89 uA, and
+VC moves about 18.5 mV for a code at tt instead of 22.4 mV. The pump's sink
+and the bias branch's NMOS copy run at equal drain voltage, so they still
+match each other. The comparator's decision is made on that smaller swing.
+
+Searches cut off by the bench's own time limit
+----------------------------------------------
+
+The first whole sign-off run lost every calibrate and ripple row: the bench
+driver stopped each search after 45 minutes of wall time, and with eight
+searches sharing eight cores a search needs about 47 CPU minutes. Fix: the
+driver sets no time limit of its own, so the run's limit is signoff's
+``minutes``. A run with one search is given 90 minutes and the ripple run 120,
+over the plan's 60 and 90, because a search costs half as much again as the
+plan's budget. The ripple bench runs its clean and rippled searches side by
+side in two ngspice processes, so that it takes one search's time.

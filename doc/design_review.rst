@@ -28,8 +28,10 @@ list (``signoff/pending``).
        and switched on with DONE, so each trial at code k tests code k - 1/2
        and the search rounds to the nearest code.
      - Row target_typical (calibrate at 433.05, 433.92 and 434.79 MHz), and
-       the recorded rounding runs ``make review-rounding`` at a target 0.1
-       code above and below a code's frequency.
+       the rounding runs ``make review-rounding`` at a target 0.1 code above
+       and below a code's frequency (code 64 of the tt sweep, 433.849 and
+       433.770 MHz). The rounding runs have not been made yet; they are on
+       the pending list.
    * - 2
      - The pulse sum measured low half-periods instead of periods. Each ps of
        rise against fall skew moved the threshold by 2 ps, and ripple locked
@@ -41,7 +43,9 @@ list (``signoff/pending``).
        detector's inputs.
      - Row ripple_code_shift at every corner, and the recorded tvc run
        ``make review-duty`` with a 0.1% duty-cycle error on REF, which must
-       move the threshold by less than 5 ps.
+       move the threshold by less than 5 ps. It moved it by 12.5 ps, so this
+       run is not met yet; the cause is the pump's source against sink
+       mismatch (design notes).
    * - 3
      - The comparator's reference was VR. Kickback of 20 to 35 fC moved the
        pump capacitor by 20 to 33 mV but the decoupled VR by 2 to 3.5 mV, a
@@ -50,7 +54,9 @@ list (``signoff/pending``).
      - A replica capacitor VCR, equal to VC and reset to VR by an identical
        switch, drives the comparator's other input.
      - Row threshold at ss_cold and ff_hot, and the zero-mismatch threshold at
-       every corner, ``make review-threshold``.
+       every corner, ``make review-threshold``: +35.9 ps at tt, +201.6 ps at
+       ss_cold and +107.8 ps at ff_hot, so the row is not met yet and stands
+       on the pending list.
    * - 4
      - The pump's steering nodes shared 15 to 22 fF of charge with VC at every
        switch-over, 50 to 75 ps of threshold.
@@ -67,7 +73,9 @@ list (``signoff/pending``).
        and faults on short or single-corner rows.
      - The search's transistor count and the CPU minutes of one search at tt
        and ss_cold, ``make review-cpu``, recorded in the README together with
-       the wall time of CI.
+       the wall time of CI. The search holds 211 transistors and took 40.9 CPU
+       minutes at tt, so both budgets are missed. The runs are given 90 and
+       120 minutes instead of 60 and 90 (see the design notes).
    * - 6
      - HOLD stopped the prescaler clock at count 80, so a synchronous clear
        of the counter never saw an edge and the next trial started with DIV

@@ -10,6 +10,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from meridian_cal import measure
@@ -20,6 +21,7 @@ BAND_CENTRE_MHZ = 433.92
 PUSHING_STEP_V = 0.05
 RIPPLE_V = 0.05
 DCO_RUN_S = 260e-9
+BAND_RUN_S = 160e-9
 SEARCH_STOP_MARGIN_S = 100e-9
 
 
@@ -64,15 +66,15 @@ class Bench:
         (folder / "run.sp").write_text("\n".join(lines) + "\n")
         return folder
 
-    def simulate(self, folder, minutes):
-        """Run ngspice in a folder and fail on any error; returns its CPU seconds."""
+    def simulate(self, folder):
+        """Run ngspice in a folder and fail on any error; returns its CPU seconds.
+
+        The bench's own time limit is signoff's, set by minutes in the configuration.
+        """
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(folder / "run.log", "w") as log:
-            try:
-                result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                        stderr=subprocess.STDOUT, timeout=60 * minutes)
-            except subprocess.TimeoutExpired:
-                raise measure.MeasureError(f"{folder.name}: ngspice passed {minutes} minutes") from None
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT)
         text = (folder / "run.log").read_text(errors="replace")
         if result.returncode != 0:
             raise measure.MeasureError(f"{folder.name}: ngspice exited with {result.returncode}")
@@ -83,22 +85,22 @@ class Bench:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
-    def dco_frequency(self, code, half, band, supply_offset=0.0):
+    def dco_frequency(self, code, half, band, supply_offset=0.0, run=DCO_RUN_S):
         """Frequency in Hz of the DCO alone at one code, from a short run."""
         bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(7)}
         params = dict(bits, half=int(half), band_b1=(band >> 1) & 1, band_b0=band & 1,
-                      supply_offset=supply_offset, tstop=DCO_RUN_S)
+                      supply_offset=supply_offset, tstop=run)
         name = f"dco_b{band}_c{code:03d}_h{int(half)}_s{round(supply_offset * 1e3):+d}"
         folder = self.compose("benches/dco_short.sp", name, params)
-        self.simulate(folder, minutes=10)
+        self.simulate(folder)
         data = measure.read_table(folder / "dco.dat")
-        return measure.frequency(data["time"], data["vd"], start=DCO_RUN_S / 2)
+        return measure.frequency(data["time"], data["vd"], start=run / 2)
 
     def choose_band(self):
         """Band whose code-64 frequency lies nearest the centre target."""
         best = None
         for band in BANDS:
-            f = self.dco_frequency(BAND_CODE, half=False, band=band)
+            f = self.dco_frequency(BAND_CODE, half=False, band=band, run=BAND_RUN_S)
             self.log(f"band {band} code {BAND_CODE} at {f / 1e6:.3f} MHz")
             if best is None or abs(f / 1e6 - BAND_CENTRE_MHZ) < abs(best[1] / 1e6 - BAND_CENTRE_MHZ):
                 best = (band, f)
@@ -115,7 +117,7 @@ class Bench:
         folder = self.compose("benches/search.sp", name, params,
                               includes=["cells/meridian_cal.spice"])
         self.log(f"search at {self.target_mhz} MHz, band {band}, ripple {ripple * 1e3:.0f} mV")
-        seconds = self.simulate(folder, minutes=45)
+        seconds = self.simulate(folder)
         self.log(f"search took {seconds / 60:.1f} CPU minutes at {self.corner}")
         result = summarise_search(measure.read_table(folder / "search.dat"), self.vdd)
         result["cpu_minutes"] = seconds / 60
@@ -177,8 +179,12 @@ def calibrate(bench):
 
 def ripple(bench):
     band = bench.choose_band()
-    clean = bench.search(band)
-    rippled = bench.search(band, ripple=RIPPLE_V)
+
+    # Run the clean and the rippled search side by side, each in its own folder
+    # and its own single-threaded ngspice, so that the bench takes one search's time.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        clean, rippled = pool.map(lambda level: bench.search(band, ripple=level),
+                                  (0.0, RIPPLE_V))
     bench.log(f"clean code {clean['code']}, rippled code {rippled['code']}")
     print(f"code_shift = {measure.code_shift(clean['code'], rippled['code'])}")
 

@@ -47,7 +47,14 @@ named beside it. `sim` stands for `signoff sim signoff/meridian_cal.toml`.
 | Transistors in the search | 211 | budget 200 | `python3 -m meridian_cal.netlist` |
 | CPU minutes of one search, tt | 40.9 | budget 30 | the calibrate run above |
 
-CI_RESULTS
+The rows at the other targets and corners come from separate runs of the same
+benches (`sim calibrate --corner C --at target_mhz=F` and `sim ripple --corner
+C`), listed in the design review and on the pending list. A whole CI run has
+not been timed yet: the only whole run made so far was stopped after its
+searches hit a time limit of the bench driver, which has since been removed
+(see the design notes). Its estimated length is 100 minutes on 8 cores, over
+the 90-minute aim, because a search takes about 45 CPU minutes when eight run
+together.
 
 The threshold is the open figure of this release: the pump's source and sink
 steps differ by a few percent at the corners, so the threshold misses the
