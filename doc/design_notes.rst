@@ -166,7 +166,7 @@ The first whole sign-off run lost every calibrate and ripple row: the bench
 driver stopped each search after 45 minutes of wall time, and with eight
 searches sharing eight cores a search needs about 47 CPU minutes. Fix: the
 driver sets no time limit of its own, so the run's limit is signoff's
-``minutes``. A run with one search is given 90 minutes and the ripple run 120,
-over the plan's 60 and 90, because a search costs half as much again as the
-plan's budget. The ripple bench runs its clean and rippled searches side by
+``minutes``. Each search run is given 110 minutes, over the plan's 60 and 90,
+because a search costs 41 to 50 CPU minutes against the plan's 30, and up to
+75 minutes of wall time while eleven searches share eight cores. The ripple bench runs its clean and rippled searches side by
 side in two ngspice processes, so that it takes one search's time.

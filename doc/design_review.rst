@@ -74,8 +74,8 @@ list (``signoff/pending``).
      - The search's transistor count and the CPU minutes of one search at tt
        and ss_cold, ``make review-cpu``, recorded in the README together with
        the wall time of CI. The search holds 211 transistors and took 40.9 CPU
-       minutes at tt, so both budgets are missed. The runs are given 90 and
-       120 minutes instead of 60 and 90 (see the design notes).
+       minutes at tt, so both budgets are missed. The search runs are given
+       110 minutes instead of 60 and 90 (see the design notes).
    * - 6
      - HOLD stopped the prescaler clock at count 80, so a synchronous clear
        of the counter never saw an edge and the next trial started with DIV

@@ -43,7 +43,7 @@ named beside it. `sim` stands for `signoff sim signoff/meridian_cal.toml`.
 | DCO start-up to 90%, codes 0 and 127, ss_cold | 60.5 and 70.2 ns | at most 200 ns | `sim startup --corner ss_cold` |
 | Dump buffer phase margin, tt, ss_cold, ff_hot | 131.1, 141.2, 122.2 deg | at least 60 deg | `sim stability --corner C` |
 | Threshold at zero mismatch, tt, ss_cold, ff_hot | +35.9, +201.6, +107.8 ps | within 112 ps (mean and 3 sigma) | `make review-threshold` |
-| Code step at tt, mean, smallest, largest | 330.2, 178.0, 584.0 kHz | | `make sweep` |
+| Code step at tt, mean, smallest, largest | 330.2, 178.0, 584.0 kHz | | `make sweep` (tuning curve in `doc/plots/tuning_tt.png`) |
 | Transistors in the search | 211 | budget 200 | `python3 -m meridian_cal.netlist` |
 | CPU minutes of one search, tt | 40.9 | budget 30 | the calibrate run above |
 
@@ -67,8 +67,8 @@ transistor at every time point whether it switches or not.
 
 On a fresh machine with the SKY130 PDK under `PDK_ROOT`, ngspice 45, Verilator
 and `signoff` on the path, this runs one calibration at typical (tt, 1.8 V,
-27 C) and prints the final code, its neighbours' frequencies and the search
-time:
+27 C) and prints the final code (final_code), its frequency with HALF on
+(f_final_mhz) and the search time (t_search_us):
 
     make calibrate
 
