@@ -170,3 +170,14 @@ driver sets no time limit of its own, so the run's limit is signoff's
 because a search costs 41 to 50 CPU minutes against the plan's 30, and up to
 75 minutes of wall time while eleven searches share eight cores. The ripple bench runs its clean and rippled searches side by
 side in two ngspice processes, so that it takes one search's time.
+
+Calibration two codes off at ss_cold
+------------------------------------
+
+At ss_cold the search ends on code 71, whose neighbours are 435.43 and
+434.59 MHz, so the 433.92 MHz target lies outside them by 670 kHz (calibrate
+at ss_cold). delta there is +0.09 ns, so DIV trails REF and VC swings up
+first, away from the dump buffer's input range, and the pump's threshold error
+at ss_cold is already +202 ps at |delta| = 2.5 ns. Fix: none yet. It closes
+with the pump's source against sink matching and a delta that stays below
+zero at ss_cold. The row stands on the pending list.

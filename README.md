@@ -46,19 +46,26 @@ named beside it. `sim` stands for `signoff sim signoff/meridian_cal.toml`.
 | Code step at tt, mean, smallest, largest | 330.2, 178.0, 584.0 kHz | | `make sweep` (tuning curve in `doc/plots/tuning_tt.png`) |
 | Transistors in the search | 211 | budget 200 | `python3 -m meridian_cal.netlist` |
 | CPU minutes of one search, tt | 40.9 | budget 30 | the calibrate run above |
+| Target margin, 433.05 and 434.79 MHz, tt | 176 and 187 kHz (codes 67 and 62) | at least 0 | `sim calibrate --corner tt --at target_mhz=F` |
+| Target margin, 433.92 MHz, ss_cold and ff_hot | -669.9 kHz (code 71, missed) and 202.0 kHz (code 63) | at least 0 | `sim calibrate --corner C --at target_mhz=433.92` |
+| Search time, ss_cold and ff_hot | 6.627 and 6.627 us | at most 8.5 us | same runs |
+| delta, ss_cold and ff_hot | +0.093 and -0.977 ns | within 2.5 ns | same runs |
+| Supply pushing, ss_cold and ff_hot | 1.487 and 0.473 MHz/V | below 5 MHz/V (stretch) | same runs |
+| Code shift under 50 mV ripple, tt, ss_cold, ff_hot | 0, 0, 0 codes | at most 1 | `sim ripple --corner C` |
+| CPU minutes of one search, ss_cold | 53.1 | budget 30 | the calibrate run at ss_cold, ten searches sharing eight cores |
 
-The rows at the other targets and corners come from separate runs of the same
-benches (`sim calibrate --corner C --at target_mhz=F` and `sim ripple --corner
-C`), listed in the design review and on the pending list. A whole CI run has
+The calibration misses at ss_cold, where the search ends two codes high in
+frequency, and stands on the pending list with that figure. A whole CI run has
 not been timed yet: the only whole run made so far was stopped after its
 searches hit a time limit of the bench driver, which has since been removed
-(see the design notes). Its estimated length is 100 minutes on 8 cores, over
-the 90-minute aim, because a search takes about 45 CPU minutes when eight run
-together.
+(see the design notes). Its estimated length is about 105 minutes on 8 cores,
+over the 90-minute aim, because a search takes about 53 CPU minutes when ten
+run together.
 
 The threshold is the open figure of this release: the pump's source and sink
 steps differ by a few percent at the corners, so the threshold misses the
-112 ps row at ss_cold and ff_hot even before mismatch. It stands in
+112 ps row at ss_cold and ff_hot even before mismatch, and the calibration at
+ss_cold misses with it. It stands in
 `signoff/pending` with its figures. The search is over its budgets of 200
 transistors and 30 CPU minutes, because ngspice pays about 17 us for every
 transistor at every time point whether it switches or not.
