@@ -46,7 +46,7 @@ named beside it. `sim` stands for `signoff sim signoff/meridian_cal.toml`.
 | Code step at tt, mean, smallest, largest | 330.2, 178.0, 584.0 kHz | | `make sweep` (tuning curve in `doc/plots/tuning_tt.png`) |
 | Transistors in the search | 211 | budget 200 | `python3 -m meridian_cal.netlist` |
 | CPU minutes of one search, tt | 40.9 | budget 30 | the calibrate run above |
-| Target margin, 433.05 and 434.79 MHz, tt | 176 and 186.7 kHz (codes 67 and 62) | at least 0 | `sim calibrate --corner tt --at target_mhz=F` |
+| Target margin, 433.05 and 434.79 MHz, tt | 175.7 and 186.7 kHz (codes 67 and 62) | at least 0 | `sim calibrate --corner tt --at target_mhz=F` |
 | Target margin, 433.92 MHz, ss_cold and ff_hot | -669.9 kHz (code 71, missed) and 202.0 kHz (code 63) | at least 0 | `sim calibrate --corner C --at target_mhz=433.92` |
 | Search time, ss_cold and ff_hot | 6.627 and 6.627 us | at most 8.5 us | same runs |
 | delta, ss_cold and ff_hot | +0.093 and -0.977 ns | within 2.5 ns | same runs |
