@@ -7,7 +7,6 @@ Run by signoff as a command bench, once per corner and target:
 """
 
 import os
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -71,19 +70,20 @@ class Bench:
 
         The bench's own time limit is signoff's, set by minutes in the configuration.
         """
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # Wait on this ngspice alone, so that runs in parallel threads each get their own CPU time
         with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
         text = (folder / "run.log").read_text(errors="replace")
-        if result.returncode != 0:
-            raise measure.MeasureError(f"{folder.name}: ngspice exited with {result.returncode}")
+        if process.returncode != 0:
+            raise measure.MeasureError(f"{folder.name}: ngspice exited with {process.returncode}")
         for line in text.splitlines():
             lowered = line.lower()
             if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
                 raise measure.MeasureError(f"{folder.name}: {line.strip()}")
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        return usage.ru_utime + usage.ru_stime
 
     def dco_frequency(self, code, half, band, supply_offset=0.0, run=DCO_RUN_S):
         """Frequency in Hz of the DCO alone at one code, from a short run."""
