@@ -40,6 +40,8 @@ XLOAD ck 0 0 vdd vdd ckn sky130_fd_sc_hd__inv_2
 
 .save v(tankp) v(tankn)
 
+* Device bypass is left off, because it moves the frequency by 1.5 kHz
+.option klu
 .tran 2p {tstop}
 
 .control

@@ -16,6 +16,7 @@ from meridian_cal import measure
 
 BANDS = (0, 1, 2, 3)
 BAND_CODE = 64
+FIRST_BAND = 1
 BAND_CENTRE_MHZ = 433.92
 PUSHING_STEP_V = 0.05
 RIPPLE_V = 0.05
@@ -98,14 +99,14 @@ class Bench:
 
     def choose_band(self):
         """Band whose code-64 frequency lies nearest the centre target."""
-        best = None
-        for band in BANDS:
+        def band_frequency(band):
             f = self.dco_frequency(BAND_CODE, half=False, band=band, run=BAND_RUN_S)
             self.log(f"band {band} code {BAND_CODE} at {f / 1e6:.3f} MHz")
-            if best is None or abs(f / 1e6 - BAND_CENTRE_MHZ) < abs(best[1] / 1e6 - BAND_CENTRE_MHZ):
-                best = (band, f)
-        self.log(f"band {best[0]} chosen")
-        return best[0]
+            return f
+
+        band, _ = nearest_band(band_frequency, BAND_CENTRE_MHZ * 1e6)
+        self.log(f"band {band} chosen")
+        return band
 
     def search(self, band, ripple=0.0):
         """Search from reset release; returns code, times, current and delta."""
@@ -122,6 +123,25 @@ class Bench:
         result = summarise_search(measure.read_table(folder / "search.dat"), self.vdd)
         result["cpu_minutes"] = seconds / 60
         return result
+
+
+def nearest_band(band_frequency, centre, start=FIRST_BAND):
+    """Band and frequency nearest centre, found by walking from start.
+
+    A higher band adds capacitance, so the code-64 frequency falls with the
+    band and the walk stops at the first band that is no nearer than the last.
+    """
+    band, f = start, band_frequency(start)
+    step = 1 if f > centre else -1
+    while band + step in BANDS:
+        following = band_frequency(band + step)
+        if (following > f) != (step < 0):
+            raise measure.MeasureError(f"band {band + step} at {following / 1e6:.3f} MHz "
+                                       f"is out of order with band {band} at {f / 1e6:.3f} MHz")
+        if abs(following - centre) >= abs(f - centre):
+            break
+        band, f = band + step, following
+    return band, f
 
 
 def summarise_search(data, vdd):

@@ -74,3 +74,45 @@ def test_step_statistics_both_orders():
     assert sweep.step_statistics(reversed_order) == pytest.approx((mean, smallest, largest))
     with pytest.raises(measure.MeasureError):
         sweep.step_statistics({5: 1.0})
+
+
+BAND_TABLE = {0: 458.75e6, 1: 433.86e6, 2: 412.29e6, 3: 393.48e6}
+
+
+def walk(centre, table=BAND_TABLE):
+    asked = []
+
+    def band_frequency(band):
+        asked.append(band)
+        return table[band]
+
+    return bench.nearest_band(band_frequency, centre), asked
+
+
+def test_nearest_band_stays_on_the_first_band():
+    (band, f), asked = walk(433.92e6)
+    assert (band, f) == (1, 433.86e6)
+    assert asked == [1, 0]
+
+
+def test_nearest_band_walks_towards_lower_frequency():
+    (band, _), asked = walk(395.0e6)
+    assert band == 3
+    assert asked == [1, 2, 3]
+
+
+def test_nearest_band_walks_towards_higher_frequency():
+    (band, _), asked = walk(450.0e6)
+    assert band == 0
+    assert asked == [1, 0]
+
+
+def test_nearest_band_picks_the_nearer_of_two_either_way():
+    assert walk(424.0e6)[0][0] == 1
+    assert walk(422.0e6)[0][0] == 2
+
+
+def test_nearest_band_fails_on_bands_out_of_order():
+    table = {**BAND_TABLE, 2: 440.0e6}
+    with pytest.raises(measure.MeasureError, match="out of order"):
+        walk(420.0e6, table)
