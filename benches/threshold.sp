@@ -54,7 +54,10 @@ XCOMP vdd 0 compclk vc vcr q qb comp
 XTAIL vddl vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 X9 q 0 0 vdd vdd qload sky130_fd_sc_hd__inv_1
 
-.option bypass=1
+* The pump's charge settles only at reltol=1e-4: the default 1e-3 read the
+* tt threshold 50 ps low. Time steps are then left to the error control,
+* within one bisection step of a 10 ps run.
+.option bypass=1 reltol=1e-4
 .save v(q) v(vc) v(vcr)
 
 .control
@@ -66,7 +69,7 @@ while step < 8
   let mid = (lo + hi)/2
   alterparam dt_ps = $&mid
   reset
-  tran 50p $&tread 0 50p
+  tran 200p $&tread 0 200p
   let vq = v(q)[length(v(q)) - 1]
   * Q high reads a fast DIV, so the flip lies above mid
   if vq > 0.8

@@ -44,10 +44,17 @@ def simulate(bench, corner, out, at=None):
         command += ["--at", at]
     print(f"review: {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
-    runs = parse_sim(result.stdout, bench)
-    if result.returncode != 0 or not runs:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise MeasureError(f"{bench} at {corner} gave no figures: {' / '.join(tail)}")
+    return figures_of(result.stdout, result.stderr, bench, corner)
+
+
+def figures_of(stdout, stderr, bench, corner):
+    """The one run's figures; signoff sim also exits non-zero for a missed row, so only
+    output without the bench's figures is a failure."""
+    runs = parse_sim(stdout, bench)
+    if len(runs) != 1:
+        tail = (stdout + stderr).strip().splitlines()[-3:]
+        raise MeasureError(f"{bench} at {corner} gave {len(runs)} runs of figures: "
+                           f"{' / '.join(tail)}")
     return next(iter(runs.values()))
 
 

@@ -31,3 +31,16 @@ def test_rounding_targets_straddle_the_nearest_code():
 def test_rounding_targets_need_neighbours():
     with pytest.raises(MeasureError):
         review.rounding_targets({5: 433.9, 7: 433.2})
+
+
+def test_figures_of_keeps_a_run_whose_row_missed():
+    text = ("calibrate ss_cold target_mhz=433.92: target_margin_khz=-669.9, "
+            "search_cpu_min=37.7\nrow target_corners, missed on the schematic\n")
+    figures = review.figures_of(text, "", "calibrate", "ss_cold")
+    assert figures["search_cpu_min"] == [37.7]
+    assert figures["target_margin_khz"] == [-669.9]
+
+
+def test_figures_of_fails_without_the_bench_line():
+    with pytest.raises(MeasureError, match="0 runs"):
+        review.figures_of("Traceback: ngspice crashed\n", "", "calibrate", "ss_cold")
