@@ -123,13 +123,18 @@ Search over its CPU budget
 
 One search at tt took 40.9 CPU minutes against a budget of 30 (calibrate at
 tt, 433.92 MHz). The search holds 211 transistors against a budget of 200.
-Short runs of the whole circuit showed that ngspice spends about the same time
-on an idle transistor as on a switching one: 160 ns with the DCO still off cost
-3.8 ms a time point, and neither ``bypass`` nor KLU nor a looser ``reltol``
-changed that by more than a few percent. Two transistors were saved by
-driving EN through two kit inverters and four by shortening refbuf to two
-stages. The budget stays missed. The calibrate runs fit in their 60 minutes,
-and a two-search ripple run is close to its 90.
+Two transistors were saved by driving EN through two kit inverters and four by
+shortening refbuf to two stages. A first comparison of solver options showed
+no gain, but it was repeated on one ngspice thread over the first 0.4 us of
+the search at tt: 101 CPU seconds with ``bypass`` alone, 88 with KLU added,
+and 79 with KLU, ``vntol=1e-5`` and ``abstol=1e-10``. The search now uses the
+last (about 23 CPU minutes a search on an idle machine), and its codes and
+margins at tt, ss_cold and ff_hot are unchanged. Note that ngspice starts two
+OpenMP threads unless told otherwise, so a hand run outside signoff should
+set ``num_threads=1`` in its ``.spiceinit``. With eight searches on eight
+cores a search still costs 38 to 40 CPU minutes (make review-cpu and
+make review-rounding, run together with a calibrate at ff_hot), so the budget
+is still missed on a loaded machine.
 
 Duty-cycle error still moves the threshold
 ------------------------------------------
@@ -167,17 +172,51 @@ driver stopped each search after 45 minutes of wall time, and with eight
 searches sharing eight cores a search needs about 47 CPU minutes. Fix: the
 driver sets no time limit of its own, so the run's limit is signoff's
 ``minutes``. Each search run is given 110 minutes, over the plan's 60 and 90,
-because a search costs 41 to 50 CPU minutes against the plan's 30, and up to
-75 minutes of wall time while eleven searches share eight cores. The ripple bench runs its clean and rippled searches side by
-side in two ngspice processes, so that it takes one search's time.
+because eleven searches share eight cores in CI and a calibrate run at ss_cold
+needed up to 87 minutes of wall time before the searches were made cheaper.
+The ripple bench runs its clean and rippled searches side by side in two
+ngspice processes, so that it takes one search's time.
+
+CI stopped at its two-hour limit
+--------------------------------
+
+The first CI run of the whole sign-off was stopped after two hours, while
+the sign-off was still running. Cause: signoff starts the eleven searches
+first, on eight cores, and under that load a search cost 41 to 53 CPU
+minutes. Each search bench also ran four DCO runs to choose the band, and the
+sixty threshold samples that follow each ran eight transients at a fixed
+50 ps step. Fix: the solver options of the previous entry; the band choice
+starts at band 1 and walks towards the target until a band is no nearer,
+which the falling frequency order of the bands allows, so it takes two runs
+instead of four; the DCO runs use KLU, which gives the same frequency to 1 Hz;
+and the threshold transients take error-controlled steps (next entry), a
+third of their former CPU time.
+
+Threshold read 50 ps low at the default tolerance
+-------------------------------------------------
+
+The zero-mismatch threshold at tt moved with the solver: +35.9 ps with a 50 ps
+step at the default ``reltol`` of 1e-3, -1.6 ps with KLU added, and +107.8 ps
+with a 10 ps step. Cause: the charge that the pump leaves on VC and VCR after
+the switch edges settles only at a tighter tolerance. With ``reltol=1e-4`` or
+``1e-5`` the threshold at tt is +85.9 ps at steps of 50, 20 and 10 ps, with
+Sparse 1.3 or KLU. Fix: the threshold bench runs at ``reltol=1e-4`` and lets
+the error control choose steps up to 200 ps, which reads +82.8 ps at tt,
++176.6 ps at ss_cold and +85.9 ps at ff_hot (make review-threshold), within
+one 3.1 ps bisection step of 50 ps runs at the same tolerance. The search
+keeps its 10 ps step and ``reltol=1e-3`` for its CPU time. At those settings
+the threshold bench reads +107.8 ps, 22 ps above the settled figure, so the
+search's trials are expected to carry a similar error, 0.1 of a code at tt.
+The threshold figures of the earlier entries were read at the default
+tolerance, so they are low by about as much.
 
 Calibration two codes off at ss_cold
 ------------------------------------
 
 At ss_cold the search ends on code 71, whose neighbours are 435.43 and
-434.59 MHz, so the 433.92 MHz target lies outside them by 670 kHz (calibrate
-at ss_cold). delta there is +0.09 ns, so DIV trails REF and VC swings up
-first, away from the dump buffer's input range, and the pump's threshold error
-at ss_cold is already +202 ps at |delta| = 2.5 ns. Fix: none yet. It closes
-with the pump's source against sink matching and a delta that stays below
-zero at ss_cold. The row stands on the pending list.
+434.59 MHz, so the 433.92 MHz target lies outside them by 670 kHz (make
+review-cpu, calibrate at ss_cold). The zero-mismatch threshold there is
++176.6 ps, 0.7 of the 258 ps code at ss_cold, and with the half code of
+rounding that explains about one code of the nearly three. delta in the last
+trial is -0.83 ns. Fix: none yet, and the rest of the error has not been
+traced. The row stands on the pending list.

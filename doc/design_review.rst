@@ -30,8 +30,10 @@ list (``signoff/pending``).
      - Row target_typical (calibrate at 433.05, 433.92 and 434.79 MHz), and
        the rounding runs ``make review-rounding`` at a target 0.1 code above
        and below a code's frequency (code 64 of the tt sweep, 433.849 and
-       433.770 MHz). The rounding runs have not been made yet; they are on
-       the pending list.
+       433.770 MHz). Both runs met: the first ended on code 64 with a
+       margin of 255.8 kHz, the second on code 65 with 39.5 kHz. The second
+       rounded away from the nearest code, because the +83 ps threshold at tt
+       is 0.37 of a code.
    * - 2
      - The pulse sum measured low half-periods instead of periods. Each ps of
        rise against fall skew moved the threshold by 2 ps, and ripple locked
@@ -43,9 +45,9 @@ list (``signoff/pending``).
        detector's inputs.
      - Row ripple_code_shift at every corner, and the recorded tvc run
        ``make review-duty`` with a 0.1% duty-cycle error on REF, which must
-       move the threshold by less than 5 ps. It moved it by 12.5 ps, so this
-       run is not met yet; the cause is the pump's source against sink
-       mismatch (design notes).
+       move the threshold by less than 5 ps. It moved it by -6.2 ps, two
+       steps of the 3.1 ps bisection, so this run is not met yet. The cause is
+       the pump's source against sink mismatch (design notes).
    * - 3
      - The comparator's reference was VR. Kickback of 20 to 35 fC moved the
        pump capacitor by 20 to 33 mV but the decoupled VR by 2 to 3.5 mV, a
@@ -54,8 +56,8 @@ list (``signoff/pending``).
      - A replica capacitor VCR, equal to VC and reset to VR by an identical
        switch, drives the comparator's other input.
      - Row threshold at ss_cold and ff_hot, and the zero-mismatch threshold at
-       every corner, ``make review-threshold``: +35.9 ps at tt, +201.6 ps at
-       ss_cold and +107.8 ps at ff_hot, so the row is not met yet and stands
+       every corner, ``make review-threshold``: +82.8 ps at tt, +176.6 ps at
+       ss_cold and +85.9 ps at ff_hot, so the row is not met yet and stands
        on the pending list.
    * - 4
      - The pump's steering nodes shared 15 to 22 fF of charge with VC at every
