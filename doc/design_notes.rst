@@ -208,7 +208,7 @@ keeps its 10 ps step and ``reltol=1e-3`` for its CPU time. At those settings
 the threshold bench reads +107.8 ps, 22 ps above the settled figure, so the
 search's trials are expected to carry a similar error, 0.1 of a code at tt.
 The threshold figures of the earlier entries were read at the default
-tolerance, so they are low by about as much.
+tolerance, and they differ from the settled ones by 20 to 50 ps.
 
 Calibration two codes off at ss_cold
 ------------------------------------
