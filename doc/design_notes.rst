@@ -220,3 +220,12 @@ review-cpu, calibrate at ss_cold). The zero-mismatch threshold there is
 rounding that explains about one code of the nearly three. delta in the last
 trial is -0.83 ns. Fix: none yet, and the rest of the error has not been
 traced. The row stands on the pending list.
+
+Threshold spread under mismatch
+-------------------------------
+
+Over 30 mismatch samples the threshold is +173.0 ps with a sigma of 106.1 ps
+at ss_cold, and +76.9 ps with 72.9 ps at ff_hot (CI sign-off run), so mean
+plus 3 sigma is far beyond 112 ps at both corners. The spread has not been
+split between the pump's mirrors and the comparator pair yet. Fix: none yet.
+Both rows stand on the pending list.

@@ -75,9 +75,11 @@ list (``signoff/pending``).
        and faults on short or single-corner rows.
      - The search's transistor count and the CPU minutes of one search at tt
        and ss_cold, ``make review-cpu``, recorded in the README together with
-       the wall time of CI. The search holds 211 transistors and took 40.9 CPU
-       minutes at tt, so both budgets are missed. The search runs are given
-       110 minutes instead of 60 and 90 (see the design notes).
+       the wall time of CI. The search holds 211 transistors, and a search
+       cost 43.4 to 45.6 CPU minutes in CI, where eleven share eight cores,
+       so both budgets are missed. The whole of CI took 90.8 minutes on eight
+       cores, against the plan's 70 and the 90-minute aim. The search runs
+       are given 110 minutes instead of 60 and 90 (see the design notes).
    * - 6
      - HOLD stopped the prescaler clock at count 80, so a synchronous clear
        of the counter never saw an edge and the next trial started with DIV

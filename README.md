@@ -29,46 +29,43 @@ on with DONE, so the search rounds to the nearest code.
 Every figure below comes from the schematic (transistor-level netlists with
 junction areas and estimated wire loads, kit cells extracted from the kit's
 layout), not from an extracted layout or a model. The run that made each is
-named beside it. `sim` stands for `signoff sim signoff/meridian_cal.toml`.
+named beside it. "CI" is the sign-off run of `make check` on a clean clone of
+commit a96abf0, whose figures signoff writes to
+`build/signoff/meridian_cal/spec/values.csv`, and `sim` stands for
+`signoff sim signoff/meridian_cal.toml`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Target margin, 433.92 MHz, tt | 326.5 kHz (code 64) | at least 0 | `sim calibrate --corner tt --at target_mhz=433.92` |
-| Search time from reset release, tt | 6.627 us | at most 8.5 us | same run |
-| Calibration-mode supply current, tt | 1.543 mA | below 3.4 mA | same run |
-| Supply pushing at the final code, tt | 0.561 MHz/V | below 5 MHz/V (stretch) | same run |
-| delta, last trial, tt | -0.405 ns | within 2.5 ns | same run |
-| f(code 8) of the selected band, tt, ss_cold, ff_hot | 453.48, 460.82, 450.43 MHz | at least 434.79 MHz | `sim band --corner C` |
-| f(code 119) of the selected band, tt, ss_cold, ff_hot | 416.87, 417.87, 418.54 MHz | at most 433.05 MHz | `sim band --corner C` |
-| DCO start-up to 90%, codes 0 and 127, ss_cold | 60.5 and 70.2 ns | at most 200 ns | `sim startup --corner ss_cold` |
-| Dump buffer phase margin, tt, ss_cold, ff_hot | 131.1, 141.2, 122.2 deg | at least 60 deg | `sim stability --corner C` |
-| Threshold at zero mismatch, tt, ss_cold, ff_hot | +35.9, +201.6, +107.8 ps | within 112 ps (mean and 3 sigma) | `make review-threshold` |
+| Target margin at tt, 433.05, 433.92 and 434.79 MHz | 175.7, 326.5 and 186.7 kHz (codes 67, 64 and 62) | at least 0 | CI, calibrate |
+| Target margin at 433.92 MHz, ss_cold and ff_hot | -669.9 kHz (code 71, missed) and 202.0 kHz (code 63) | at least 0 | CI, calibrate |
+| Search time from reset release, every calibrate run | 6.614 to 6.641 us | at most 8.5 us | CI, calibrate |
+| Calibration-mode supply current, tt | 1.545 mA | at most 3.4 mA | CI, calibrate |
+| Supply pushing at the final code, tt, ss_cold, ff_hot | 0.561, 1.487, 0.473 MHz/V | at most 5 MHz/V (stretch) | CI, calibrate |
+| delta in the last trial, tt, ss_cold, ff_hot | -0.518, -0.825, -0.764 ns | within 2.5 ns | CI, calibrate |
+| Code shift under 50 mV ripple, tt, ss_cold, ff_hot | 0, 0, 0 codes | at most 1 | CI, ripple |
+| f(code 8) of the selected band, tt, ss_cold, ff_hot | 453.48, 460.82, 450.43 MHz | at least 434.79 MHz | CI, band |
+| f(code 119) of the selected band, tt, ss_cold, ff_hot | 416.87, 417.87, 418.54 MHz | at most 433.05 MHz | CI, band |
+| DCO start-up to 90%, codes 0 and 127, ss_cold | 60.5 and 70.2 ns | at most 200 ns | CI, startup |
+| Dump buffer phase margin, tt, ss_cold, ff_hot | 131.1, 141.2, 122.2 deg | at least 60 deg | CI, stability |
+| Threshold over 30 mismatch samples, ss_cold | +173.0 ps mean, 106.1 ps sigma (missed) | within 112 ps (mean and 3 sigma) | CI, threshold |
+| Threshold over 30 mismatch samples, ff_hot | +76.9 ps mean, 72.9 ps sigma (missed) | within 112 ps, and 90 ps by the project's row | CI, threshold |
+| Threshold at zero mismatch, tt, ss_cold, ff_hot | +82.8, +176.6, +85.9 ps | | `make review-threshold` |
+| Threshold shift from a 0.1% REF duty-cycle error, tt | -6.2 ps (missed) | within 5 ps | `make review-duty` |
+| Rounding runs, tt, targets 0.1 code above and below code 64 | code 64 with 255.8 kHz, code 65 with 39.5 kHz | at least 0 | `make review-rounding` |
 | Code step at tt, mean, smallest, largest | 330.2, 178.0, 584.0 kHz | | `make sweep` (tuning curve in `doc/plots/tuning_tt.png`) |
 | Transistors in the search | 211 | budget 200 | `python3 -m meridian_cal.netlist` |
-| CPU minutes of one search, tt | 40.9 | budget 30 | the calibrate run above |
-| Target margin, 433.05 and 434.79 MHz, tt | 175.7 and 186.7 kHz (codes 67 and 62) | at least 0 | `sim calibrate --corner tt --at target_mhz=F` |
-| Target margin, 433.92 MHz, ss_cold and ff_hot | -669.9 kHz (code 71, missed) and 202.0 kHz (code 63) | at least 0 | `sim calibrate --corner C --at target_mhz=433.92` |
-| Search time, ss_cold and ff_hot | 6.627 and 6.627 us | at most 8.5 us | same runs |
-| delta, ss_cold and ff_hot | +0.093 and -0.977 ns | within 2.5 ns | same runs |
-| Supply pushing, ss_cold and ff_hot | 1.487 and 0.473 MHz/V | below 5 MHz/V (stretch) | same runs |
-| Code shift under 50 mV ripple, tt, ss_cold, ff_hot | 0, 0, 0 codes | at most 1 | `sim ripple --corner C` |
-| CPU minutes of one search, ss_cold | 53.1 | budget 30 | the calibrate run at ss_cold, ten searches sharing eight cores |
+| CPU minutes of one search, eleven searches on eight cores | 43.4 to 45.6 | budget 30 | CI, calibrate and ripple |
+| CPU minutes of one search, tt and ss_cold, two searches at once | see `doc/records/review_cpu.txt` | budget 30 | `make review-cpu` |
+| Wall time of the whole CI on 8 cores | 90.8 minutes (5446 s) | budget 90 | `.ci/run` on a clean clone, commit a96abf0 |
 
-The calibration misses at ss_cold, where the search ends two codes high in
-frequency, and stands on the pending list with that figure. A whole CI run has
-not been timed yet: the only whole run made so far was stopped after its
-searches hit a time limit of the bench driver, which has since been removed
-(see the design notes). Its estimated length is about 105 minutes on 8 cores,
-over the 90-minute aim, because a search takes about 53 CPU minutes when ten
-run together.
-
-The threshold is the open figure of this release: the pump's source and sink
-steps differ by a few percent at the corners, so the threshold misses the
-112 ps row at ss_cold and ff_hot even before mismatch, and the calibration at
-ss_cold misses with it. It stands in
-`signoff/pending` with its figures. The search is over its budgets of 200
-transistors and 30 CPU minutes, because ngspice pays about 17 us for every
-transistor at every time point whether it switches or not.
+The calibration misses at ss_cold, where the search ends about three codes
+from the code nearest the target, and the threshold misses its row at both
+corners. The cause of both is the pump: its source and sink steps differ by a
+few percent at the corners, and mismatch spreads the threshold by 73 to
+106 ps (one sigma). These rows stand in `signoff/pending` with their figures.
+The search is over its budgets of 200 transistors and 30 CPU minutes, and CI
+takes a minute more than its 90-minute aim, because eleven searches share
+eight cores.
 
 ## Running it
 
