@@ -60,9 +60,11 @@ commit a96abf0, whose figures signoff writes to
 
 The calibration misses at ss_cold, where the search ends about three codes
 from the code nearest the target, and the threshold misses its row at both
-corners. The cause of both is the pump: its source and sink steps differ by a
-few percent at the corners, and mismatch spreads the threshold by 73 to
-106 ps (one sigma). These rows stand in `signoff/pending` with their figures.
+corners. The threshold misses because the pump's source and sink steps
+differ by a few percent at the corners, and mismatch spreads it by 73 to
+106 ps (one sigma). At ss_cold that explains about one of the three codes, and
+the rest has not been traced yet. These rows stand in `signoff/pending` with
+their figures.
 The search is over its budgets of 200 transistors and 30 CPU minutes, and CI
 takes a minute more than its 90-minute aim, because eleven searches share
 eight cores.
