@@ -128,13 +128,14 @@ shortening refbuf to two stages. A first comparison of solver options showed
 no gain, but it was repeated on one ngspice thread over the first 0.4 us of
 the search at tt: 101 CPU seconds with ``bypass`` alone, 88 with KLU added,
 and 79 with KLU, ``vntol=1e-5`` and ``abstol=1e-10``. The search now uses the
-last (about 23 CPU minutes a search on an idle machine), and its codes and
-margins at tt, ss_cold and ff_hot are unchanged. Note that ngspice starts two
+last, and its codes and margins at tt, ss_cold and ff_hot are unchanged.
+Those profile runs did not load signoff's start-up file, so only their ratios
+are used. With two searches at once a search costs 34.5 CPU minutes at tt and
+at ss_cold (make review-cpu). Note that ngspice starts two
 OpenMP threads unless told otherwise, so a hand run outside signoff should
-set ``num_threads=1`` in its ``.spiceinit``. With eight searches on eight
-cores a search still costs 38 to 40 CPU minutes (make review-cpu and
-make review-rounding, run together with a calibrate at ff_hot), so the budget
-is still missed on a loaded machine.
+set ``num_threads=1`` in its ``.spiceinit``. With five searches and a few
+threshold runs sharing eight cores a search cost 38 to 40 CPU minutes, and
+with eleven searches in CI 43 to 46, so the budget is missed.
 
 Duty-cycle error still moves the threshold
 ------------------------------------------

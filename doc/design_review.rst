@@ -76,8 +76,9 @@ list (``signoff/pending``).
      - The search's transistor count and the CPU minutes of one search at tt
        and ss_cold, ``make review-cpu``, recorded in the README together with
        the wall time of CI. The search holds 211 transistors, and a search
-       cost 43.4 to 45.6 CPU minutes in CI, where eleven share eight cores,
-       so both budgets are missed. The whole of CI took 90.8 minutes on eight
+       cost 34.5 CPU minutes at tt and at ss_cold with two at once, and 43.4
+       to 45.6 in CI, where eleven share eight cores, so both budgets are
+       missed. The whole of CI took 90.8 minutes on eight
        cores, against the plan's 70 and the 90-minute aim. The search runs
        are given 110 minutes instead of 60 and 90 (see the design notes).
    * - 6

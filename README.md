@@ -55,7 +55,7 @@ commit a96abf0, whose figures signoff writes to
 | Code step at tt, mean, smallest, largest | 330.2, 178.0, 584.0 kHz | | `make sweep` (tuning curve in `doc/plots/tuning_tt.png`) |
 | Transistors in the search | 211 | budget 200 | `python3 -m meridian_cal.netlist` |
 | CPU minutes of one search, eleven searches on eight cores | 43.4 to 45.6 | budget 30 | CI, calibrate and ripple |
-| CPU minutes of one search, tt and ss_cold, two searches at once | see `doc/records/review_cpu.txt` | budget 30 | `make review-cpu` |
+| CPU minutes of one search, tt and ss_cold, two searches at once | 34.5 and 34.5 | budget 30 | `make review-cpu` |
 | Wall time of the whole CI on 8 cores | 90.8 minutes (5446 s) | budget 90 | `.ci/run` on a clean clone, commit a96abf0 |
 
 The calibration misses at ss_cold, where the search ends about three codes
