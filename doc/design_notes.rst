@@ -199,9 +199,10 @@ Threshold read 50 ps low at the default tolerance
 The zero-mismatch threshold at tt moved with the solver: +35.9 ps with a 50 ps
 step at the default ``reltol`` of 1e-3, -1.6 ps with KLU added, and +107.8 ps
 with a 10 ps step. Cause: the charge that the pump leaves on VC and VCR after
-the switch edges settles only at a tighter tolerance. With ``reltol=1e-4`` or
-``1e-5`` the threshold at tt is +85.9 ps at steps of 50, 20 and 10 ps, with
-Sparse 1.3 or KLU. Fix: the threshold bench runs at ``reltol=1e-4`` and lets
+the switch edges settles only at a tighter tolerance. With ``reltol=1e-5`` the
+threshold at tt is +85.9 ps at steps of 50 ps (Sparse 1.3 or KLU), 20 ps and
+10 ps, and with ``reltol=1e-4`` at 50 ps it is +85.9 ps (+79.7 ps with KLU).
+Fix: the threshold bench runs at ``reltol=1e-4`` and lets
 the error control choose steps up to 200 ps, which reads +82.8 ps at tt,
 +176.6 ps at ss_cold and +85.9 ps at ff_hot (make review-threshold), within
 one 3.1 ps bisection step of 50 ps runs at the same tolerance. The search
