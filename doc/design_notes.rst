@@ -212,8 +212,8 @@ search's trials are expected to carry a similar error, 0.1 of a code at tt.
 The threshold figures of the earlier entries were read at the default
 tolerance, and they differ from the settled ones by 20 to 50 ps.
 
-Calibration two codes off at ss_cold
-------------------------------------
+Calibration three codes off at ss_cold
+--------------------------------------
 
 At ss_cold the search ends on code 71, whose neighbours are 435.43 and
 434.59 MHz, so the 433.92 MHz target lies outside them by 670 kHz (make
