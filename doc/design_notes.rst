@@ -126,7 +126,8 @@ tt, 433.92 MHz). The search holds 211 transistors against a budget of 200.
 Two transistors were saved by driving EN through two kit inverters and four by
 shortening refbuf to two stages. A first comparison of solver options showed
 no gain, but it was repeated on one ngspice thread over the first 0.4 us of
-the search at tt: 101 CPU seconds with ``bypass`` alone, 88 with KLU added,
+the search at tt (the deck of the calibrate run, cut to 0.4 us, on the
+schematic): 101 CPU seconds with ``bypass`` alone, 88 with KLU added,
 and 79 with KLU, ``vntol=1e-5`` and ``abstol=1e-10``. The search now uses the
 last, and its codes and margins at tt, ss_cold and ff_hot are unchanged.
 Those profile runs did not load signoff's start-up file, so only their ratios
@@ -196,7 +197,9 @@ third of their former CPU time.
 Threshold read 50 ps low at the default tolerance
 -------------------------------------------------
 
-The zero-mismatch threshold at tt moved with the solver: +35.9 ps with a 50 ps
+The zero-mismatch threshold at tt moved with the solver, in copies of the
+threshold bench with only their options changed, each run once with signoff
+sim on the schematic and not kept: +35.9 ps with a 50 ps
 step at the default ``reltol`` of 1e-3, -1.6 ps with KLU added, and +107.8 ps
 with a 10 ps step. Cause: the charge that the pump leaves on VC and VCR after
 the switch edges settles only at a tighter tolerance. With ``reltol=1e-5`` the
