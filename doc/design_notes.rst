@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a design failure met while building meridian-cal, with its cause
-and its fix.
+and its fix. Every figure comes from a simulation of the schematic, in the run
+that the entry names. No layout is extracted yet and there is no model yet.
 
 Logic saw no reset at time zero
 -------------------------------

@@ -7,7 +7,8 @@ case. Every fix is in the design, no specification limit was eased, and the
 last column names the test or run that covers the finding. A run marked as
 recorded is a make target whose result is kept in ``doc/records/``. Where a
 run has not been made yet, the entry says so, and the item is on the pending
-list (``signoff/pending``).
+list (``signoff/pending``). Every figure comes from a simulation of the
+schematic, in the run that the last column names.
 
 .. list-table::
    :header-rows: 1
