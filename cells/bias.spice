@@ -7,16 +7,15 @@ X1 EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
 * reference branch
 * The cascode gate sits one resistor drop above VBN, so every cascoded
 * unit copy runs at the same drain voltage as its twin in the VBP branch.
+* The PMOS unit diode sits in cp, beside the pump's source.
 XR0 IBIAS VBNC VSS sky130_fd_pr__res_high_po w=1.41 l=0.5 $ short tap, keeps IBIAS and VBNC apart
 XR1 VBNC VBN VSS sky130_fd_pr__res_high_po w=1.41 l=6 $ VBNC - VBN sets the unit drain voltage
-XM2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, shared with DCO tail and pump sink
+XM2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, shared with the DCO tail and the dump buffer
 
 * PMOS branch
 XM3 NB1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, twin of the pump sink
 XM4 VBPC VBNC NB1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode, L for output resistance
 XR2 VBP VBPC VSS sky130_fd_pr__res_high_po w=1.41 l=5 $ VBP - VBPC sets the PMOS unit drain voltage
-XM5 PB1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.18 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PMOS unit, short L because long-L pfet needs over 1.1 V at ss_cold
-XM6 VBP VBPC PB1 PB1 sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ cascode in its own well, L=0.5 for output resistance
 
 * disable clamps
 XM1 IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the bench current when off

@@ -1,33 +1,44 @@
 * StrongARM comparator
 .subckt comp VDD VSS CLK INP INN Q QB
 
-* Q high means INP (VC) above INN (VCR) at the CLK rising edge. With SWAP
-* high in the second period, that is a DIV period shorter than REF's, a fast DCO.
+* Q high means INP (VA) above INN (VB) at the CLK rising edge, that is a DIV
+* period shorter than REF's, a fast DCO.
 
-* input pair and tail
-XN1 TL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch
-XN2 DP INP TL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 for offset
-XN3 DM INN TL VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XN2
+* tail and input pair
+XN1 TL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, keeps the pair at low overdrive
+XN2 DP INP TL VSS sky130_fd_pr__nfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 90 um2 and wide for offset
+XN3 DM INN TL VSS sky130_fd_pr__nfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to XN2
 
 * regenerative pair
-XN4 OUTA OUTB DP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast regeneration
-XN5 OUTB OUTA DM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XN4
-XP1 OUTA OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast regeneration
-XP2 OUTB OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XP1
+XN4 OUTA OUTB DP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, offset divided by the pair's gain
+XN5 OUTB OUTA DM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XN4
+XP1 OUTA OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=0.5 for the better-matched PMOS bins
+XP2 OUTB OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XP1
 
-* precharge
-XP3 OUTA CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, slow precharge is fine
+* reset
+* TL is pulled to VDD, so the input pair is off and DP and DM settle from
+* OUTA and OUTB through XN4 and XN5 alone. Neither the inputs during the
+* trial nor the previous decision then sets where a decision starts.
+XP3 OUTA CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, reset lasts 150 ns or more
 XP4 OUTB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XP3
-XP5 DP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears memory on DP
-XP6 DM CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XP5
+XP5 TL CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, TL needs no speed
+XP10 DP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DP starts at VDD whatever the last decision left
+XP11 DM CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XP10
 
-* output latch
-X1 OUTA QB VSS VSS VDD VDD Q sky130_fd_sc_hd__nand2_1
-X2 OUTB Q VSS VSS VDD VDD QB sky130_fd_sc_hd__nand2_1
+* output buffers
+* OUTA and OUTB each drive one inverter, whose output is low at every reset,
+* so their load does not depend on the stored decision. A NAND latch on
+* OUTA and OUTB moved the offset by about 3 mV with the previous decision.
+XN6 SET OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on OUTA
+XP6 SET OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on OUTA
+XN7 CLEAR OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XN6
+XP7 CLEAR OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XP6
 
-* estimated wire loads
-C1 OUTA VSS 3f
-C2 OUTB VSS 3f
-C3 DP VSS 2f
-C4 DM VSS 2f
+* set-reset latch
+XN8 QB SET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides XP9
+XN9 Q CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides XP8
+XN10 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds Q through reset
+XP8 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, loses to XN9
+XN11 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds QB through reset
+XP9 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, loses to XN8
 .ends comp

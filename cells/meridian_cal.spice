@@ -17,9 +17,9 @@ XDIV4 VDD VSS CK HOLD PCLK div4
 XPCLKB PCLK VSS VSS VDD VDD PCLKB sky130_fd_sc_hd__inv_1
 XRETIME VDD VSS PCLKB DIV_D DIV retime
 XREFBUF VDD VSS REF REFD refbuf
-XPD VDD VSS REFD DIV CTRL SWAP PD_EN UP UPB DN DNB pd
-XCP VDD VSS VBP VBPC VBN VBNC UP UPB DN DNB CP_RST VR VC VCR cp
-XCOMP VDD VSS COMP_CLK VC VCR COMPQ COMPQB comp
+XPD VDD VSS REFD DIV CTRL PD_EN UP UPB DN DNB pd
+XCP VDD VSS VBP VBPC VBN VBNC UP UPB DN DNB SELA SELB CP_RST VR VA VB cp
+XCOMP VDD VSS COMP_CLK VA VB COMPQ COMPQB comp
 
 * Inputs to the logic
 * The thresholds sit at mid-supply and the 1 ps delays are kept small on
@@ -30,15 +30,15 @@ AIN [RST_N REF PCLK COMPQ] [d_rst_n d_ref d_pclk d_comp_q] to_logic
 * Logic, run by Verilator; the model line is in the bench
 ALOGIC [d_rst_n d_ref d_pclk d_comp_q]
 + [~d_code6 ~d_code5 ~d_code4 ~d_code3 ~d_code2 ~d_code1 ~d_code0 ~d_half
-+  ~d_hold ~d_cp_rst ~d_pd_en ~d_ctrl ~d_swap ~d_div_d ~d_comp_clk ~d_done] meridian_logic
++  ~d_hold ~d_cp_rst ~d_pd_en ~d_ctrl ~d_sel_a ~d_sel_b ~d_div_d ~d_comp_clk ~d_done] meridian_logic
 
 * Outputs of the logic
 * The logic drives each digital node inverted, and a kit inverter on the
 * analog supply restores it, so levels and edges follow a rippled VDD.
 AOUT [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_half
-+ d_hold d_cp_rst d_pd_en d_ctrl d_swap d_div_d d_comp_clk d_done]
++ d_hold d_cp_rst d_pd_en d_ctrl d_sel_a d_sel_b d_div_d d_comp_clk d_done]
 + [CODE6_B CODE5_B CODE4_B CODE3_B CODE2_B CODE1_B CODE0_B HALF_B
-+  HOLD_B CP_RST_B PD_EN_B CTRL_B SWAP_B DIV_D_B COMP_CLK_B DONE_B] from_logic
++  HOLD_B CP_RST_B PD_EN_B CTRL_B SELA_B SELB_B DIV_D_B COMP_CLK_B DONE_B] from_logic
 .model from_logic dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)
 
 XI6 CODE6_B VSS VSS VDD VDD CODE6 sky130_fd_sc_hd__inv_1
@@ -53,7 +53,8 @@ XIHOLD HOLD_B VSS VSS VDD VDD HOLD sky130_fd_sc_hd__inv_1
 XIRST CP_RST_B VSS VSS VDD VDD CP_RST sky130_fd_sc_hd__inv_1
 XIEN PD_EN_B VSS VSS VDD VDD PD_EN sky130_fd_sc_hd__inv_1
 XICTRL CTRL_B VSS VSS VDD VDD CTRL sky130_fd_sc_hd__inv_1
-XISWAP SWAP_B VSS VSS VDD VDD SWAP sky130_fd_sc_hd__inv_1
+XISELA SELA_B VSS VSS VDD VDD SELA sky130_fd_sc_hd__inv_1
+XISELB SELB_B VSS VSS VDD VDD SELB sky130_fd_sc_hd__inv_1
 XIDIV DIV_D_B VSS VSS VDD VDD DIV_D sky130_fd_sc_hd__inv_1
 XICLK COMP_CLK_B VSS VSS VDD VDD COMP_CLK sky130_fd_sc_hd__inv_1
 XIDONE DONE_B VSS VSS VDD VDD DONE sky130_fd_sc_hd__inv_1

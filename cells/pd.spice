@@ -1,9 +1,8 @@
 * Dual-edge phase detector
-.subckt pd VDD VSS REFD DIV CTRL SWAP EN UP UPB DN DNB
+.subckt pd VDD VSS REFD DIV CTRL EN UP UPB DN DNB
 
 * control inverters
 X1 CTRL VSS VSS VDD VDD CTRLB sky130_fd_sc_hd__inv_1
-X2 SWAP VSS VSS VDD VDD SWAPB sky130_fd_sc_hd__inv_1
 
 * invert REF under CTRL
 X3 REFD VSS VSS VDD VDD REFB sky130_fd_sc_hd__inv_1
@@ -45,28 +44,9 @@ X7 BOTHB VSS VSS VDD VDD BOTHD sky130_fd_sc_hd__inv_1
 X8 BOTHD VSS VSS VDD VDD BOTHDB sky130_fd_sc_hd__inv_1
 X9 BOTHDB EN VSS VSS VDD VDD RST sky130_fd_sc_hd__nand2_1
 
-* exchange under SWAP
-XN11 QBR SWAPB MU VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ static select, kit inv_1 size
-XP11 QBR SWAP MU VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static select, kit inv_1 size
-XN12 QBD SWAP MU VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ static select, kit inv_1 size
-XP12 QBD SWAPB MU VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static select, kit inv_1 size
-XN13 QBD SWAPB MD VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ matched to XN11
-XP13 QBD SWAP MD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XP11
-XN14 QBR SWAP MD VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ matched to XN12
-XP14 QBR SWAPB MD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XP12
-
 * switch drivers
-X10 MU VSS VSS VDD VDD UP sky130_fd_sc_hd__inv_1
+X10 QBR VSS VSS VDD VDD UP sky130_fd_sc_hd__inv_1
 X11 UP VSS VSS VDD VDD UPB sky130_fd_sc_hd__inv_1
-X12 MD VSS VSS VDD VDD DN sky130_fd_sc_hd__inv_1
+X12 QBD VSS VSS VDD VDD DN sky130_fd_sc_hd__inv_1
 X13 DN VSS VSS VDD VDD DNB sky130_fd_sc_hd__inv_1
-
-* estimated wire loads
-C1 CKR VSS 2f
-C2 CKD VSS 2f
-C3 QBR VSS 2f
-C4 QBD VSS 2f
-C5 MU VSS 1f
-C6 MD VSS 1f
-C7 RST VSS 3f
 .ends pd

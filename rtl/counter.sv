@@ -5,7 +5,8 @@ module counter (
     input  logic hold,
     output logic div_d,
     output logic ctrl,
-    output logic swap,
+    output logic sel_a,
+    output logic sel_b,
     output logic pd_en,
     output logic comp_clk
 );
@@ -36,19 +37,21 @@ module counter (
     assign div_d = ~count[4];
 
     // Quarter-period controls, each changing while REF and DIV are quiet.
-    // SWAP is high for the second period, so with DIV leading REF (delta
-    // below zero) the pump capacitor first swings down, towards the
-    // buffer's input range.
+    // The first period integrates on VA and the second on VB. Both selects
+    // are low for two counts around the exchange and before the comparison,
+    // so the pump's shared node parks on the dump node in between.
     always_ff @(posedge pclk or posedge hold) begin
         if (hold) begin
             ctrl     <= 1'b0;
-            swap     <= 1'b0;
+            sel_a    <= 1'b0;
+            sel_b    <= 1'b0;
             pd_en    <= 1'b0;
             comp_clk <= 1'b0;
         end else begin
             ctrl     <= (next_count >= 7'd8  && next_count < 7'd24) ||
                         (next_count >= 7'd40 && next_count < 7'd56);
-            swap     <= (next_count >= 7'd40);
+            sel_a    <= (next_count >= 7'd8  && next_count < 7'd39);
+            sel_b    <= (next_count >= 7'd41 && next_count < 7'd71);
             pd_en    <= (next_count >= 7'd9  && next_count < 7'd72);
             comp_clk <= (next_count >= 7'd73);
         end

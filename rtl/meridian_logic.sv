@@ -2,13 +2,13 @@
 
 module meridian_logic (
     input  logic [3:0]  in,
-    output logic [15:0] out
+    output logic [16:0] out
 );
 
     logic       rst_n, ref_clk, pclk, comp_q;
     logic       hold, half, done;
     logic [6:0] code;
-    logic       div_d, ctrl, swap, pd_en, comp_clk;
+    logic       div_d, ctrl, sel_a, sel_b, pd_en, comp_clk;
 
     // Unpack the single input vector
     assign {rst_n, ref_clk, pclk, comp_q} = in;
@@ -29,12 +29,13 @@ module meridian_logic (
         .hold     (hold),
         .div_d    (div_d),
         .ctrl     (ctrl),
-        .swap     (swap),
+        .sel_a    (sel_a),
+        .sel_b    (sel_b),
         .pd_en    (pd_en),
         .comp_clk (comp_clk)
     );
 
     // Pack the single output vector; CP_RST follows HOLD
-    assign out = {code, half, hold, hold, pd_en, ctrl, swap, div_d, comp_clk, done};
+    assign out = {code, half, hold, hold, pd_en, ctrl, sel_a, sel_b, div_d, comp_clk, done};
 
 endmodule
