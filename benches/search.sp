@@ -30,9 +30,10 @@ XDUT vdd 0 rst_n ref ibias b1 b0 code6 code5 code4 code3 code2 code1 code0 half 
 XL6 code6 0 0 vdd vdd nc6 sky130_fd_sc_hd__inv_1
 XLD done 0 0 vdd vdd ncd sky130_fd_sc_hd__inv_1
 
-* KLU and looser absolute tolerances take a fifth off each search. At this
-* reltol and step the threshold bench reads the threshold about 22 ps late.
-.option bypass=1 klu vntol=1e-5 abstol=1e-10
+* KLU and looser absolute tolerances take a fifth off each search. Device
+* bypass is left off: with it the pump's charge drifted, and the threshold
+* bench at these settings read 25 to 113 ps from its settled figure.
+.option klu vntol=1e-5 abstol=1e-10
 .save v(ref) v(rst_n) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
 + v(xdut.refd) v(xdut.div) v(xdut.hold) i(vsup)
 

@@ -44,3 +44,65 @@ def test_figures_of_keeps_a_run_whose_row_missed():
 def test_figures_of_fails_without_the_bench_line():
     with pytest.raises(MeasureError, match="0 runs"):
         review.figures_of("Traceback: ngspice crashed\n", "", "calibrate", "ss_cold")
+
+
+def test_worse_sign_picks_the_larger_threshold_in_either_order():
+    low, high = {"t_threshold_ps": [-12.5]}, {"t_threshold_ps": [30.0]}
+    assert review.worse_sign([(-1, low), (1, high)]) == (1, pytest.approx(42.5))
+    assert review.worse_sign([(1, high), (-1, low)]) == (1, pytest.approx(42.5))
+    assert review.worse_sign([(-1, {"t_threshold_ps": [-50.0]}), (1, high)])[0] == -1
+    assert review.worse_sign([(-1, {"t_threshold_ps": [-30.0]}), (1, high)]) == (None, 60.0)
+
+
+def test_worse_sign_fails_on_a_missing_run():
+    with pytest.raises(MeasureError, match="sat_sign=1"):
+        review.worse_sign([(-1, {"t_threshold_ps": [3.0]}), (1, None)])
+    with pytest.raises(MeasureError, match="both signs"):
+        review.worse_sign([(-1, {"t_threshold_ps": [3.0]})])
+
+
+def test_split_spread_known_answer():
+    threshold = [-10.0, 10.0, -10.0, 10.0]
+    comparator = [-0.6, 0.6, -0.6, 0.6]
+    total, comparator_ps, rest = review.split_spread(threshold, comparator, 0.1)
+    assert total == pytest.approx(11.547, abs=1e-3)
+    assert comparator_ps == pytest.approx(6.928, abs=1e-3)
+    assert rest == pytest.approx(9.238, abs=1e-3)
+
+
+def test_split_spread_refuses_a_gain_of_the_wrong_sign():
+    with pytest.raises(MeasureError, match="wrong sign"):
+        review.split_spread([1.0, 2.0], [0.1, 0.2], -0.09)
+
+
+def test_sample_values_read_every_sample_and_fail_on_a_garbled_log(tmp_path):
+    for number, value in ((1, "-7.8"), (2, "3.1")):
+        folder = tmp_path / "spec" / "threshold" / f"ff_hot_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"noise\nt_threshold_ps = {value}\n")
+    assert review.sample_values(tmp_path, "threshold", "ff_hot", "t_threshold_ps") == [-7.8, 3.1]
+    (tmp_path / "spec" / "threshold" / "ff_hot_sample_2" / "run.log").write_text("crashed\n")
+    with pytest.raises(MeasureError, match="0 values"):
+        review.sample_values(tmp_path, "threshold", "ff_hot", "t_threshold_ps")
+
+
+def test_netlist_note_keeps_each_note_once():
+    review.NETLISTS.clear()
+    text = "x\nNot a sign-off. Schematic of bias; runs in build/review/a/spec\n"
+    review.netlist_note(text)
+    review.netlist_note(text.replace("/a/", "/b/"))
+    assert review.NETLISTS == ["Schematic of bias"]
+
+
+def test_parse_sim_reads_a_range_as_its_two_ends():
+    text = ("startup slow_cold: t90_ns=61.008..69.985\n"
+            "threshold ss_cold mismatch: t_threshold_ps=-29.688..14.062(sigma 9.76), "
+            "va_decision_v=0.80261..0.83316(sigma 0.00707)\n")
+    assert review.parse_sim(text, "startup")["slow_cold"]["t90_ns"] == [61.008, 69.985]
+    figures = review.parse_sim(text, "threshold")["ss_cold mismatch"]
+    assert figures["t_threshold_ps"] == [-29.688, 14.062]
+
+
+def test_parse_sim_refuses_a_garbled_figure():
+    with pytest.raises(MeasureError, match="unreadable"):
+        review.parse_sim("band tt: f_code8_mhz=453.4.2, f_code119_mhz=416.9\n", "band")
