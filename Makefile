@@ -6,8 +6,9 @@ RTL       := rtl/sar.sv rtl/counter.sv rtl/meridian_logic.sv
 CONFIG    := signoff/meridian_cal.toml
 PYTHON    ?= python3
 
-.PHONY: all deps logic test check signoff calibrate sweep review review-threshold review-duty \
-        review-rounding review-cpu clean
+.PHONY: all deps logic gds layout-plot test check signoff calibrate sweep review review-threshold \
+        review-saturation review-sign review-duty review-solver review-split review-rounding review-cpu \
+        crossings clean
 
 all: logic
 
@@ -26,17 +27,27 @@ $(BUILD)/meridian_logic.so: $(RTL)
 	cp $(BUILD)/vlnggen/meridian_logic.so $@.new
 	mv $@.new $@
 
-# Python packages of the benches, the model and the tests
+# Python packages of the benches, the model, the layout script and the tests
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check \
-	    numpy scipy pytest matplotlib
+	    numpy scipy pytest matplotlib klayout
 
 # Unit tests of the measurement code
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# Layouts of the drawn blocks
+gds: $(BUILD)/gds/pd.gds $(BUILD)/gds/cp.gds $(BUILD)/gds/comp.gds
+
+$(BUILD)/gds/%.gds: layout/tvc.py
+	$(PYTHON) layout/tvc.py $*
+
+# Picture of the drawn path, committed as doc/plots/tvc_layout.png
+layout-plot: gds
+	$(PYTHON) layout/picture.py
+
 # Whole sign-off on every configuration, then the open items
-signoff: logic
+signoff: logic gds
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$status
@@ -52,11 +63,21 @@ calibrate: deps logic
 sweep: deps
 	signoff sim $(CONFIG) sweep --corner tt
 
-# Review runs, too long for CI, recorded in doc/records
-review: review-threshold review-duty review-rounding review-cpu
+# Each block's shortest bench at the crossings of the ranges, recorded in doc/records
+crossings: deps logic gds
+	$(PYTHON) -m meridian_cal.crossings
 
-review-threshold review-duty review-rounding review-cpu: logic
+# Review runs, too long for CI, recorded in doc/records
+review: review-threshold review-saturation review-sign review-duty review-solver review-split review-rounding \
+        review-cpu
+
+review-threshold review-saturation review-sign review-duty review-solver review-rounding \
+        review-cpu: logic gds
 	$(PYTHON) -m meridian_cal.review $(subst review-,,$@)
+
+# SPLIT_RUN=folder of a sign-off run reads its mismatch samples instead of running them
+review-split: logic gds
+	$(PYTHON) -m meridian_cal.review split $(SPLIT_RUN)
 
 clean:
 	rm -rf $(BUILD)

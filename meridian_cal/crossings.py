@@ -71,23 +71,32 @@ def threshold_verdict(figures):
 
 def run(crossing, bench):
     out = f"build/crossings/{crossing}_{bench}"
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", crossing, "--out", out]
+    # Once, without mismatch samples: the block's function at the crossing
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", crossing, "--samples", "0",
+               "--out", out]
     print(f"crossings: {' '.join(command)}", flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     try:
-        runs = parse_sim(done.stdout, bench)
-        if len(runs) != 1:
-            tail = (done.stdout + done.stderr).strip().splitlines()[-2:]
-            raise MeasureError(f"{len(runs)} runs of figures: {' / '.join(tail)}")
-        figures = next(iter(runs.values()))
-        text = ", ".join(f"{name} = {', '.join(f'{value:g}' for value in values)}"
-                         for name, values in figures.items())
-        rows = verdicts(done.stdout)
-        if bench == "threshold_zero":
-            rows.append(threshold_verdict(figures))
-        return text, rows, ""
+        return describe_runs(parse_sim(done.stdout, bench), bench, done.stdout, done.stderr)
     except MeasureError as error:
         return "", [], str(error)
+
+
+def describe_runs(runs, bench, stdout, stderr=""):
+    """The figures of each run of a bench (one run for each setting of its rows' 'at')."""
+    if not runs:
+        tail = (stdout + stderr).strip().splitlines()[-2:]
+        raise MeasureError(f"no figures were printed: {' / '.join(tail)}")
+    texts = []
+    for label, figures in runs.items():
+        setting = label.split(" ", 1)[1] if " " in label else ""
+        text = ", ".join(f"{name} = {', '.join(f'{value:g}' for value in values)}"
+                         for name, values in figures.items())
+        texts.append(f"[{setting}] {text}" if setting else text)
+    rows = verdicts(stdout)
+    if bench == "threshold_zero":
+        rows += [threshold_verdict(figures) for figures in runs.values()]
+    return "; ".join(texts), rows, ""
 
 
 def main():

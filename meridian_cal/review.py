@@ -194,12 +194,17 @@ def sign():
     return status
 
 
+SEARCH_STEPS_PS = (10, 15, 20)
+
+
 def solver():
-    """Threshold with the search's solver settings and step against its settled figure."""
+    """Threshold with the search's solver settings at each candidate step, against its
+    settled figure."""
     cases = []
     for corner in CORNERS:
         cases.append((f"{corner} settled", corner, None))
-        cases.append((f"{corner} search settings 10 ps", corner, "search_step_ps=10"))
+        for step in SEARCH_STEPS_PS:
+            cases.append((f"{corner} search settings {step} ps", corner, f"search_step_ps={step}"))
     results = run_cases("threshold_zero", cases)
     lines = [f"{label}: {describe(figures, error, ['t_threshold_ps'])}"
              for label, figures, error in results]
@@ -207,15 +212,18 @@ def solver():
     for corner in CORNERS:
         pair = {label.split(" ", 1)[1]: figures for label, figures, _ in results
                 if label.startswith(corner + " ")}
-        if all(figures and "t_threshold_ps" in figures for figures in pair.values()):
-            gap = (pair["search settings 10 ps"]["t_threshold_ps"][0]
-                   - pair["settled"]["t_threshold_ps"][0])
+        for step in SEARCH_STEPS_PS:
+            searched, settled = pair.get(f"search settings {step} ps"), pair.get("settled")
+            if not (searched and settled and "t_threshold_ps" in searched
+                    and "t_threshold_ps" in settled):
+                continue
+            gap = searched["t_threshold_ps"][0] - settled["t_threshold_ps"][0]
             verdict = "met" if abs(gap) <= 20 else "not met"
-            lines.append(f"{corner}: search settings read {gap:+.1f} ps from settled, against "
-                         f"a bound of 20 ps: {verdict}")
+            lines.append(f"{corner}, {step} ps: search settings read {gap:+.1f} ps from settled, "
+                         f"against a bound of 20 ps: {verdict}")
     record("solver", "Threshold at the search's solver settings (KLU, vntol 1e-5, abstol 1e-10, "
-           "no device bypass, "
-           "reltol 1e-3, 10 ps fixed step) against the settled bench", lines)
+           "no device bypass, reltol 1e-3, fixed step of 10, 15 or 20 ps) against the settled "
+           "bench", lines)
     return status
 
 
@@ -269,14 +277,23 @@ def split_spread(threshold_ps, comparator_mv, gain_mv_per_ps):
     return total, comparator, rest
 
 
-def split():
-    """The threshold's spread over mismatch, split between the comparator and the rest."""
+def split(run=None):
+    """The threshold's spread over mismatch, split between the comparator and the rest.
+
+    run is the folder of a sign-off run of this configuration (its threshold and
+    comp_offset rows hold 30 samples at both corners); without it the samples are run here.
+    """
     corners = ("ss_cold", "ff_hot")
-    out = "build/review/split"
-    command = ["signoff", "sim", CONFIG, "threshold", "comp_offset", "--corner", ",".join(corners),
-               "--samples", "30", "-j", "6", "--out", out]
-    print(f"review: {' '.join(command)}", flush=True)
-    netlist_note(subprocess.run(command, capture_output=True, text=True).stdout)
+    if run:
+        if not Path(run, "spec").is_dir():
+            raise MeasureError(f"{run} holds no sign-off run's spec folder")
+        out, source = run, f"samples of the sign-off run in {run}"
+    else:
+        out, source = "build/review/split", "samples run by make review-split"
+        command = ["signoff", "sim", CONFIG, "threshold", "comp_offset", "--corner",
+                   ",".join(corners), "--samples", "30", "-j", "6", "--out", out]
+        print(f"review: {' '.join(command)}", flush=True)
+        netlist_note(subprocess.run(command, capture_output=True, text=True).stdout)
     probes = run_cases("threshold_zero", [(f"{corner} delta_T {offset:+d} ps", corner,
                                            f"probe_ps={offset}")
                                           for corner in corners for offset in (-224, 224)])
@@ -288,9 +305,12 @@ def split():
             if len(vdiff) != 2:
                 raise MeasureError("a probe run gave no vdiff_decision_mv")
             gain = (vdiff[-224] - vdiff[224]) / 448
-            total, comparator, rest = split_spread(
-                sample_values(out, "threshold", corner, "t_threshold_ps"),
-                sample_values(out, "comp_offset", corner, "offset_mv"), gain)
+            samples = (sample_values(out, "threshold", corner, "t_threshold_ps"),
+                       sample_values(out, "comp_offset", corner, "offset_mv"))
+            if any(len(values) != 30 for values in samples):
+                raise MeasureError(f"{len(samples[0])} threshold and {len(samples[1])} "
+                                   "comparator samples, not 30 of each")
+            total, comparator, rest = split_spread(*samples, gain)
             lines.append(f"{corner}: pump gain {gain:.4f} mV/ps; threshold sigma {total:.1f} ps, "
                          f"of which the comparator {comparator:.1f} ps and the rest {rest:.1f} ps "
                          "(quadrature)")
@@ -298,7 +318,8 @@ def split():
             lines.append(f"{corner}: failed, {error}")
             status = 1
     record("split", "Threshold spread over 30 mismatch samples, split between the comparator "
-           "and the rest of the path", lines)
+           f"and the rest of the path ({source}; pump gain from probe runs at zero mismatch)",
+           lines)
     return status
 
 
@@ -343,7 +364,7 @@ def rounding():
 def cpu():
     """CPU minutes of one search at tt, run alone."""
     figures, error = attempt("calibrate", "tt", "build/review/cpu_tt", "target_mhz=433.92")
-    line = (f"tt: search_cpu_min = {figures['search_cpu_min'][0]:.1f}"
+    line = ("tt: " + ", ".join(f"{name} = {values[0]:g}" for name, values in figures.items())
             if figures and "search_cpu_min" in figures else f"tt: failed, {error}")
     record("cpu", "CPU minutes of one search at tt and 433.92 MHz, one ngspice thread, run "
            "alone", [line])
@@ -353,11 +374,12 @@ def cpu():
 def main(argv):
     runs = {"threshold": threshold, "saturation": saturation, "sign": sign, "duty": duty,
             "solver": solver, "split": split, "rounding": rounding, "cpu": cpu}
-    if len(argv) != 2 or argv[1] not in runs:
-        print(f"usage: python3 -m meridian_cal.review {'|'.join(runs)}", file=sys.stderr)
+    if not (len(argv) == 2 and argv[1] in runs or len(argv) == 3 and argv[1] == "split"):
+        print(f"usage: python3 -m meridian_cal.review {'|'.join(runs)}, or split RUN_FOLDER",
+              file=sys.stderr)
         return 2
     try:
-        return runs[argv[1]]()
+        return runs[argv[1]](*argv[2:])
     except MeasureError as error:
         print(f"review: failed: {error}", file=sys.stderr)
         return 1

@@ -22,3 +22,15 @@ def test_threshold_verdict_takes_the_worst_value_in_either_order():
 def test_threshold_verdict_fails_without_a_threshold():
     with pytest.raises(MeasureError):
         crossings.threshold_verdict({"va_decision_v": [0.9]})
+
+
+def test_runs_at_several_settings_are_all_described():
+    runs = {"ss_cold": {"offset_mv": [0.01]}, "ss_cold swing=0.22": {"decision_ns": [12.3]}}
+    text, rows, error = crossings.describe_runs(runs, "comp_offset", "row comp_decision, met\n")
+    assert text == "offset_mv = 0.01; [swing=0.22] decision_ns = 12.3"
+    assert rows == ["row comp_decision, met"] and error == ""
+
+
+def test_no_runs_fail():
+    with pytest.raises(MeasureError):
+        crossings.describe_runs({}, "comp_offset", "Not a sign-off.\n")
