@@ -33,10 +33,11 @@ XLD done 0 0 vdd vdd ncd sky130_fd_sc_hd__inv_1
 * KLU and looser absolute tolerances take a fifth off each search. Device
 * bypass is left off: with it the pump's charge drifted, and the threshold
 * bench at these settings read 25 to 113 ps from its settled figure. Without
-* bypass the threshold bench reads within 3 ps of settled at 10, 15 and 20 ps
-* steps (make review-solver). The 15 ps step costs the LC tank a trapezoidal
-* frequency error of (w h)^2/12, 61 kHz low, against 27 kHz at 10 ps and
-* 108 kHz at 20 ps, and two thirds of the time points of a 10 ps step.
+* bypass the threshold bench reads its settled figure at 15 and 20 ps steps
+* (make review-solver), and did at 10 ps. The 15 ps step costs the LC tank
+* a trapezoidal frequency error of (w h)^2/12, 61 kHz low, against 27 kHz
+* at 10 ps and 108 kHz at 20 ps, and takes two thirds of the time points of
+* a 10 ps step.
 .option klu vntol=1e-5 abstol=1e-10
 .save v(ref) v(rst_n) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
 + v(xdut.refd) v(xdut.div) v(xdut.hold) i(vsup)

@@ -2,13 +2,15 @@ Design review
 =============
 
 The plan was reviewed before any circuit was built, by readers who had only
-the specification and the plan. Each finding below is a concrete failing
-case. Every fix is in the design, no specification limit was eased, and the
-last column names the test or run that covers the finding. A run marked as
-recorded is a make target whose result is kept in ``doc/records/``. Where a
-run has not been made yet, the entry says so, and the item is on the pending
-list (``signoff/pending``). Every figure comes from a simulation of the
-schematic, in the run that the last column names.
+the specification and the plan, and reviewed again after the first release.
+Each finding below is a concrete failing case. Every fix is in the design, no
+specification limit was eased, and the last column names the test or run that
+covers the finding. A run marked as recorded is a make target whose result is
+kept in ``doc/records/``, with the netlists that signoff reported for it.
+Where a run has not been made yet, the entry says so, and the item is on the
+pending list (``signoff/pending``). The second release replaced the first
+release's replica capacitor by the exchanged capacitors VA and VB, so the
+fixes of findings 2 to 4 are stated as they stand now.
 
 .. list-table::
    :header-rows: 1
@@ -31,41 +33,39 @@ schematic, in the run that the last column names.
      - Row target_typical (calibrate at 433.05, 433.92 and 434.79 MHz), and
        the rounding runs ``make review-rounding`` at a target 0.1 code above
        and below a code's frequency (code 64 of the tt sweep, 433.849 and
-       433.770 MHz). Both runs met: the first ended on code 64 with a
-       margin of 255.8 kHz, the second on code 65 with 39.5 kHz. The second
-       rounded away from the nearest code, because the +83 ps threshold at tt
-       is 0.37 of a code.
+       433.770 MHz). On the first release both runs met: the first ended on
+       code 64 with a margin of 255.8 kHz, the second on code 65 with
+       39.5 kHz. ``doc/records/review_rounding.txt`` holds the latest run.
    * - 2
      - The pulse sum measured low half-periods instead of periods. Each ps of
        rise against fall skew moved the threshold by 2 ps, and ripple locked
        to REF timed the DCO at one supply level only.
      - serious
      - The pulses are weighted (-, -, +, +) over F1, R1, F2 and R2, so each
-       term compares an edge with the same edge one period later. SWAP
-       exchanges UP and DN from T/4 to 5T/4, and CTRL only inverts the
-       detector's inputs.
+       term compares an edge with the same edge one period later. The first
+       period is integrated on VA and the second on VB (finding 11), and
+       CTRL only inverts the detector's inputs.
      - Row ripple_code_shift at every corner, and the recorded tvc run
        ``make review-duty`` with a 0.1% duty-cycle error on REF, which must
-       move the threshold by less than 5 ps. It moved it by -6.2 ps, two
-       steps of the 3.1 ps bisection, so this run is not met yet. The cause is
-       the pump's source against sink mismatch (design notes).
+       move the threshold by less than 5 ps (``doc/records/review_duty.txt``).
    * - 3
      - The comparator's reference was VR. Kickback of 20 to 35 fC moved the
        pump capacitor by 20 to 33 mV but the decoupled VR by 2 to 3.5 mV, a
        threshold shift of 55 to 300 ps.
      - serious
-     - A replica capacitor VCR, equal to VC and reset to VR by an identical
-       switch, drives the comparator's other input.
+     - The first release added a replica capacitor. Now the comparator weighs
+       VA against VB, two equal capacitors with the same switches and history,
+       so kickback, reset injection and VR's movement are common-mode.
      - Row threshold at ss_cold and ff_hot, and the zero-mismatch threshold at
-       every corner, ``make review-threshold``: +82.8 ps at tt, +176.6 ps at
-       ss_cold and +85.9 ps at ff_hot, so the row is not met yet and stands
-       on the pending list.
+       every corner, ``make review-threshold``.
    * - 4
      - The pump's steering nodes shared 15 to 22 fF of charge with VC at every
        switch-over, 50 to 75 ps of threshold.
      - serious
-     - The dump node is held at VC by a unity-gain buffer, and the pump
-       capacitor is 2 pF.
+     - A unity-gain buffer holds the dump node, and each pump capacitor is
+       2 pF. The sharing that is left is the same in both periods, so it
+       cancels between VA and VB, and the shared node S parks on the dump
+       node between the periods (finding 18).
      - Rows buffer_stability and threshold.
    * - 5
      - The two-search ripple run passed the 30-minute limit of one run, and
@@ -74,14 +74,10 @@ schematic, in the run that the last column names.
      - At most 200 transistors in the search, ``minutes = 60`` for one search
        and 90 for two, frequency runs on the DCO alone, coarse band choice,
        and faults on short or single-corner rows.
-     - The search's transistor count and the CPU minutes of one search at tt
-       and ss_cold, ``make review-cpu``, recorded in the README together with
-       the wall time of CI. The search holds 211 transistors, and a search
-       cost 34.5 CPU minutes at tt and at ss_cold with two at once, and 43.4
-       to 45.6 in CI, where eleven share eight cores, so both budgets are
-       missed. The whole of CI took 90.8 minutes on eight
-       cores, against the plan's 70 and the 90-minute aim. The search runs
-       are given 110 minutes instead of 60 and 90 (see the design notes).
+     - The search's transistor count (``python3 -m meridian_cal.netlist``),
+       the CPU minutes of one search at tt run alone (``make review-cpu``)
+       and the wall time of CI, recorded in the README. See finding 14 for
+       the budgets of the second release.
    * - 6
      - HOLD stopped the prescaler clock at count 80, so a synchronous clear
        of the counter never saw an edge and the next trial started with DIV
@@ -112,8 +108,11 @@ schematic, in the run that the last column names.
        loaded capacitance.
      - Row threshold.
 
-A second reading of the plan and the specification found three more cases.
-They were checked against the design as built here.
+
+The second round read the first release as a designer reads it: its
+netlists, the waveforms of a search at ss_cold, a DCO code-step run at
+ss_cold and two searches at tt with other solver steps. The plan was changed
+(exchanged capacitors, complete reset) and read again.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +124,109 @@ They were checked against the design as built here.
      - Fix
      - Test or run
    * - 10
+     - The pump capacitor kept the previous trial's voltage. At ss_cold the
+       trial at code 72 started with the capacitor 95 mV below its replica,
+       the trial's own +44 mV did not overcome it, and the search ended on
+       code 71 where code 74 is nearest (-670 kHz).
+     - serious
+     - VA and VB are equalised and returned to the buffered dump node during
+       HOLD, through low-Vt gates that stay under 15 ns on 2 pF at ss_cold.
+     - Row target_corners at ss_cold (calibrate), and the threshold bench,
+       whose measured trial follows a trial that saturates the pump
+       (``make review-saturation`` records both signs).
+   * - 11
+     - The weights were made by exchanging source and sink, so the threshold
+       followed their mismatch times delta: +82.8, +176.6 and +85.9 ps at
+       tt, ss_cold and ff_hot, 73 to 106 ps of sigma, and 6.2 ps from a 0.1%
+       REF duty error.
+     - serious
+     - The first period is integrated on VA and the second on VB with the
+       same current, selected by SELA and SELB. pd no longer exchanges UP
+       and DN.
+     - Rows threshold (ss_cold, ff_hot) and threshold_ff_hot over 30
+       samples; ``make review-threshold`` at delta -2.5 and +2.5 ns at every
+       corner; ``make review-duty``; ``make review-split`` for the share of
+       the comparator.
+   * - 12
+     - With the exchange, the comparator's sense would invert, every trial
+       would invert and the search would end at code 127. A bisection would
+       run to its window edge and print that edge as a figure.
+     - serious
+     - INP is on VA and INN on VB, so Q high still means a fast DCO. The
+       threshold bench prints an error, and so fails, when its bisection ends
+       at an edge of its window.
+     - Threshold bench; ``make review-sign`` runs one trial one code fast and
+       one code slow at every corner and checks Q.
+   * - 13
+     - Resetting to VR from its divider cannot recover in T/2: after a trial
+       37 codes fast at ss_cold the capacitors and VR's 1.94 pF settle at
+       0.58 V and VR recovers with a 143 ns time constant.
+     - serious
+     - The reset returns VA and VB to the dump node, which the buffer holds
+       at VR; the buffer's input is a gate, so VR's divider takes no charge.
+     - ``make review-saturation``, which prints VA at the decision after a
+       saturating trial of each sign at every corner.
+   * - 14
+     - CI did not close on the plan's own figures: 11 searches plus 3 more for
+       a model bench, at 34 to 46 CPU minutes each under load, and about
+       250 CPU minutes of threshold samples and short runs.
+     - serious
+     - The model's agreement is judged in the calibrate command on its own
+       search (third release). The saturating trial is kept short (the last
+       period of the previous trial and the reset), and the bisection window
+       is 200 ps in seven steps.
+     - One search at tt run alone (``make review-cpu``) and CI's wall time,
+       both in the README.
+   * - 15
+     - A HOLD launch flop clocked by REF would sample HOLD on the edge that
+       changes it, so the comparator would never fire.
+     - serious
+     - The logic raises a release request at the REF fall before; the flop
+       launches only HOLD's fall; HOLD rises asynchronously.
+     - Comes with the launch flop and the logic bench in the third release
+       (pending list: hold_launch_flop, logic_bench). Row delta_bound holds
+       now.
+   * - 16
+     - The search's time step sets both its cost and its accuracy. At tt a
+       50 ps step ended on code 63 instead of 64.
+     - minor
+     - The search runs without device bypass at a 15 ps step. The step was
+       chosen with the threshold bench run at the search's solver settings,
+       which must read within 20 ps of the settled bench, and with the LC
+       tank's trapezoidal frequency error, 61 kHz at 15 ps. Device bypass was
+       dropped because the bench read up to 113 ps off with it.
+     - ``make review-solver`` at 15 and 20 ps at every corner
+       (``doc/records/review_solver.txt``; its run before read 0.0 ps at
+       10 ps at every corner), and the search's CPU minutes at tt alone
+       (``make review-cpu``).
+   * - 17
+     - The binary array is not uniform: the tt sweep's steps run from 178 to
+       584 kHz.
+     - minor
+     - The model will carry the measured bit weights (third release).
+     - ``make sweep``; the model is on the pending list.
+   * - 18
+     - The node between the steering and select switches carried VA's voltage
+       into VB at the exchange, an error of C_S/C times delta.
+     - serious
+     - SELA falls two prescaler counts before SELB rises, and while both are
+       low a pair of low-Vt PMOS gates parks S on the dump node, so S starts
+       each period at the same voltage.
+     - ``make review-threshold`` at delta -2.5 and +2.5 ns at every corner.
+
+The project's own reading of the plan and the specification found three more
+cases, checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
      - HOLD's fall starts the divider, so every delay from REF to HOLD adds to
        delta. In simulation HOLD comes from Verilator through a bridge and a
        kit inverter. Routed logic adds about 1 ns at typical and 2 ns at
@@ -137,18 +239,22 @@ They were checked against the design as built here.
        of routed delay still fits. When the logic is routed, HOLD's release
        must be launched by a transistor-level flop clocked by REF, outside the
        routed logic, with refbuf matched to that path.
-     - Row delta_bound. The launch flop is on the pending list
-       (routed_hold_launch).
-   * - 11
+     - Row delta_bound. The launch flop comes with the logic's third-release
+       parts and is on the pending list (hold_launch_flop).
+   * - 20
      - The threshold row is judged on the schematic, in the configuration of
        kind models, while the specification sets 112 ps on the extracted path.
        Layout coupling of 3 mV more onto VC than onto VCR adds 30 ps.
      - serious
-     - A configuration of kind analog for the drawn tvc, with DRC, LVS and the
-       112 ps row on the extracted netlist at ss_cold and ff_hot, comes with
-       the layout.
-     - On the pending list (tvc_layout, tvc_analog_configuration).
-   * - 12
+     - pd, cp and comp are drawn by ``layout/tvc.py``. The configuration of
+       kind analog ``signoff/tvc.toml`` runs DRC, LVS and extraction on them
+       and holds the zero-mismatch threshold of the extracted path within
+       112 ps at every corner, and the models configuration simulates the
+       extracted path in every search and in the locked threshold row.
+     - ``signoff run signoff/tvc.toml`` (drc, lvs, row path_threshold), and
+       row threshold of ``signoff/meridian_cal.toml`` on the extracted
+       path.
+   * - 21
      - At ff_hot one code is 267 kHz, 181 ps, so half a code is 91 ps. A path
        within the 112 ps row can still leave the target outside the final
        code's neighbours there.

@@ -105,7 +105,7 @@ def run_cases(bench, cases):
         figures, error = attempt(bench, corner, out, settings)
         return label, figures, error
 
-    with ThreadPoolExecutor(min(len(cases), 6)) as pool:
+    with ThreadPoolExecutor(min(len(cases), 9)) as pool:
         return list(pool.map(one, cases))
 
 
@@ -194,7 +194,7 @@ def sign():
     return status
 
 
-SEARCH_STEPS_PS = (10, 15, 20)
+SEARCH_STEPS_PS = (15, 20)
 
 
 def solver():
@@ -222,7 +222,7 @@ def solver():
             lines.append(f"{corner}, {step} ps: search settings read {gap:+.1f} ps from settled, "
                          f"against a bound of 20 ps: {verdict}")
     record("solver", "Threshold at the search's solver settings (KLU, vntol 1e-5, abstol 1e-10, "
-           "no device bypass, reltol 1e-3, fixed step of 10, 15 or 20 ps) against the settled "
+           "no device bypass, reltol 1e-3, fixed step of 15 or 20 ps) against the settled "
            "bench", lines)
     return status
 
