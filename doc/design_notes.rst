@@ -2,8 +2,13 @@ Design notes
 ============
 
 Each entry is a design failure met while building meridian-cal, with its cause
-and its fix. Every figure comes from a simulation of the schematic, in the run
-that the entry names. No layout is extracted yet and there is no model yet.
+and its fix, in the order the failures were met. Every figure comes from the
+run that the entry names. Up to the entry on the threshold spread the runs are
+of the first release's schematic, in which the pump integrated on one
+capacitor against a replica and SWAP exchanged UP and DN. The later entries
+are of the second release, whose pump integrates the two periods on VA and VB
+and whose time-to-voltage path (pd, cp, comp) is drawn. A run on the drawn
+path simulates the netlist that Magic extracts from it. There is no model yet.
 
 Logic saw no reset at time zero
 -------------------------------
@@ -146,7 +151,8 @@ A 0.1% duty-cycle error on REF moved the zero-mismatch threshold at tt by
 12.5 ps, against the 5 ps that the review asks for (make review-duty). The
 weights cancel the edge shift itself, but the falling-edge pulses grow by
 295 ps, and the pump's source and sink steps differ, so the error follows
-the pulse width. It closes with the pump's matching.
+the pulse width. It closes with the pump's matching. The second release's
+figure is in the entry on the exchanged capacitors.
 
 Prescaler release racing the DCO clock
 --------------------------------------
@@ -224,8 +230,10 @@ At ss_cold the search ends on code 71, whose neighbours are 435.43 and
 review-cpu, calibrate at ss_cold). The zero-mismatch threshold there is
 +176.6 ps, 0.7 of the 258 ps code at ss_cold, and with the half code of
 rounding that explains about one code of the nearly three. delta in the last
-trial is -0.83 ns. Fix: none yet, and the rest of the error has not been
-traced. The row stands on the pending list.
+trial is -0.83 ns. The rest was traced in the review of the first release
+to the pump capacitor's residue from the previous trial (next entries). Fix:
+the second release's exchanged capacitors and complete reset. The search at
+ss_cold now ends on code 74, the code nearest the target.
 
 Threshold spread under mismatch
 -------------------------------
@@ -233,5 +241,144 @@ Threshold spread under mismatch
 Over 30 mismatch samples the threshold is +173.0 ps with a sigma of 106.1 ps
 at ss_cold, and +76.9 ps with 72.9 ps at ff_hot (CI sign-off run), so mean
 plus 3 sigma is far beyond 112 ps at both corners. The spread has not been
-split between the pump's mirrors and the comparator pair yet. Fix: none yet.
-Both rows stand on the pending list.
+split between the pump's mirrors and the comparator pair yet. Fix: the
+second release's exchanged capacitors, which take the source against sink
+mismatch out of the threshold (next entry).
+
+Exchanged capacitors
+--------------------
+
+The review of the first release found that its threshold followed the
+pump's source against sink mismatch times delta, and that the pump
+capacitor started trials at ss_cold with up to 95 mV of the previous
+trial's voltage. The pump now integrates the first period on VA and the
+second on VB with the same current, selected by SELA and SELB, and the node S
+that the two paths share parks on the dump node between the periods. VA and
+VB are equalised and returned to the buffered dump node during HOLD, and the
+dump buffer holds its node at VR, so VR's divider never takes the dumped
+charge. The zero-mismatch threshold of the extracted path after a
+saturating trial is -10.9 to +4.7 ps at every corner with delta at -2.5 and
++2.5 ns (make review-threshold), against +82.8, +176.6 and +85.9 ps before. The mirror
+references of the pump's source and sink moved from bias into cp, so that
+each is drawn common-centroid with its copy.
+
+Reset gates did not conduct at mid-rail at ss_cold
+--------------------------------------------------
+
+With standard-Vt reset gates (NMOS W=4, PMOS W=8) VA and VB were equal at the
+release but still 90 mV below the dump node at ss_cold, after a trial that
+had driven VB to 0.23 V (a copy of the threshold bench that saved VA, VB and
+the dump node, run once with signoff sim and not kept). At ss, -20 C and
+0.85 V an nfet_01v8 of W=4 passes 109 kOhm and a pfet_01v8 of W=8 306 kOhm,
+against 9.0 kOhm for an nfet_01v8_lvt of W=4 and 3.8 kOhm for a
+pfet_01v8_lvt of W=8 and L=0.35 (one operating point of each in ngspice, not
+kept). Fix: the select, park, reset and equaliser gates are low-Vt. The same
+copy of the bench then read VA - VB below 0.1 uV and the common mode within
+0.13 mV of the dump node at the release. The off gates leak below 1 pA at
+ff_hot, the simulator's floor.
+
+Comparator remembered its last decision
+---------------------------------------
+
+After the first saturating trials the threshold depended on their sign:
++14.1 and -23.4 ps at tt, +7.8 and -17.2 ps at ss_cold and +20.3 and
+-35.9 ps at ff_hot for VB driven low and high (signoff sim of the threshold
+bench at each sign, schematic, not kept). Cause: the NAND latch loaded OUTA and
+OUTB unequally according to the state it held, about 3 mV at the inputs. With
+two kit inverters on each side in a scratch copy the two signs read -7.8 and
+-4.7 ps at tt. Fix: the comparator was redesigned. OUTA and OUTB each drive
+one minimum inverter whose output is low at every reset, and these set a
+ratioed latch. The input pair grew to W=60 L=1.5 and the regenerative pairs
+to W=4 L=0.5, for an offset sigma of 0.53 to 0.55 mV over 30 samples with a
+memory under 0.01 mV (rows comp_offset and comp_memory).
+
+Comparator kept its internal nodes from a saturated decision
+------------------------------------------------------------
+
+A first cut of that redesign dropped the precharge of DP and DM and pulled
+the tail node to VDD instead. Its own bench, whose previous decision was
+20 mV, saw no memory, but after a saturating trial that drove VB to 0.2 V the
+threshold read +98 ps at ff_hot and ran off the 200 ps bisection window at tt
+and ss_cold (signoff sim of the threshold bench, not kept). DM had not
+discharged in that decision and DP had, and through reset they recovered only
+to 1.42 and 1.21 V. Fix: DP and DM are precharged to VDD again, beside the
+tail node, so every node of the comparator starts each decision at a rail.
+
+Threshold bench scattered at reltol 1e-4
+----------------------------------------
+
+With the exchanged path the threshold bench, at ``reltol=1e-4`` with device
+bypass, read -9.6, +0.2, -10.0 and -8.0 ps at tt for REF duty cycles of 0.5,
+0.501, 0.499 and 0.502, bisected to 0.4 ps (signoff sim of the bench at each
+duty, not kept), so the 0.1% duty run showed a shift of 9.8 ps that the other
+duties did not. At ``reltol=1e-5`` the duties 0.5 and 0.501 read -7.6 and
+-8.0 ps with bypass, and -7.6 and -8.4 ps without it, in copies of the bench
+with only the option changed. Fix: the bench runs at ``reltol=1e-5`` with
+bypass, which cost no more CPU time in those runs than ``reltol=1e-4``
+without bypass.
+
+Device bypass drifted the pump's charge in the search
+-----------------------------------------------------
+
+The threshold bench at the search's solver settings (KLU, ``vntol=1e-5``,
+``abstol=1e-10``, the default ``reltol``, device bypass and a fixed 10 ps
+step) read -120.3 ps at tt, -26.6 ps at ss_cold and -35.9 ps at ff_hot,
+against -7.8, -10.9 and -10.9 ps settled (the first run of make
+review-solver), and the search at tt ended on code 63 where code 64 is
+nearest (signoff sim of calibrate at tt, not kept). At tt the same bench read
+-32.8 ps with ``reltol=1e-4``, +32.8 ps with ``reltol=3e-4`` and -7.8 ps with
+the default ``reltol`` and no bypass (signoff sim, not kept). Cause: bypass
+skips devices whose terminal voltages moved less than the tolerances, and
+the pump's small, slow currents then carry an error that adds up on VA and VB
+over a period. Fix: the search runs without device bypass, and the threshold
+bench's search settings mirror that (make review-solver).
+
+Search over its CPU budget without device bypass
+------------------------------------------------
+
+Without bypass one search at tt at a 10 ps step was still running after 32
+CPU minutes when it was stopped (calibrate at tt), against 17.7 with bypass on the
+schematic and 27.8 to 29.9 with bypass on the extracted path, three searches
+at once (signoff sim of calibrate, not kept). The drawn pump and comparator
+add 67 transistors to the search's netlist, because each common-centroid unit
+is a device of its own (97 in cp against 40 in its schematic, 32 in comp
+against 22). Three further attempts to meet 20 CPU minutes at a 10 ps step
+were read on the threshold bench at the search's settings, each against its
+settled figure: bypass with ``reltol=1e-4`` read -32.8 ps at tt on the
+extracted path, 25 ps from its settled -7.8 ps, and -10.9 and -14.1 ps at
+tt and ss_cold on the schematic; bypass at the default ``reltol`` with a comparator pair of W=16
+L=1 instead of W=60 L=1.5 read +7.8, +1.6 and -10.9 ps at tt, ss_cold and
+ff_hot against -10.9 ps settled (18.7 ps off at tt), but that pair's offset
+would be about 1.26 mV sigma by its area (0.53 mV at 90 um2), over the
+comparator's 1.0 mV budget (signoff sim of scratch copies, not kept).
+Without bypass the bench reads the settled figure at 15 and 20 ps steps too.
+Fix: the search runs without bypass at a 15 ps step, two thirds of the time
+points of a 10 ps step. The trapezoidal rule then runs the LC tank
+(w h)^2/12 slow, 61 kHz at 433.92 MHz against 27 kHz at 10 ps and 108 kHz at
+20 ps (computed, not simulated), a fifth of a code that the search sees and
+the final code's DCO runs do not. A search at tt then costs 28.9 CPU
+minutes alone (make review-cpu), so the 20-minute budget is missed and stays
+reported as such.
+
+Search ends a code high in frequency at tt
+------------------------------------------
+
+At tt the search ended on code 63 for targets of 433.92 MHz (make
+review-cpu) and 433.849 MHz, and on code 64 for 433.770 MHz (make
+review-rounding; those two runs then hit the bench's 110-minute limit in
+their DCO runs while CI shared the cores, so their final codes are read from
+their logs). The tt sweep has f(63) = 434.382 and f(64) = 433.810 MHz, so
+code 64 is nearest for all three. The margin rows still hold, because each
+target lies between the final code's neighbours. The last trial at code 64
+runs with HALF off, about half an average code, 165 kHz, above f(64), near
+433.975 MHz, so the search read the DCO at least 126 kHz slower than its own
+DCO runs do, about 86 ps a reference period. The first release, at a 10 ps
+step with bypass on the schematic, read it 15 kHz or more the other way (code
+65 for 433.770 MHz). Cause: the 15 ps step's trapezoidal error makes the DCO
+61 kHz slow in the search; the rest, about 65 kHz, is not traced. The
+threshold bench reads -7.8 ps at tt on the same extracted path, so it lies
+outside the path as that bench drives it: candidates are the supply drop and
+the logic's switching in the search, and the edges of retime and refbuf,
+which the bench replaces by ideal sources. Open: the model of the third
+release, whose code_error compares its code with the transistors', is where
+this is to be split.
