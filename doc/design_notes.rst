@@ -373,8 +373,8 @@ target lies between the final code's neighbours. The last trial at code 64
 runs with HALF off, about half an average code, 165 kHz, above f(64), near
 433.975 MHz, so the search read the DCO at least 126 kHz slower than its own
 DCO runs do, about 86 ps a reference period. The first release, at a 10 ps
-step with bypass on the schematic, read it 15 kHz or more the other way (code
-65 for 433.770 MHz). Cause: the 15 ps step's trapezoidal error makes the DCO
+step with bypass on the schematic, read it about 10 kHz or more the other way
+(code 65 for 433.770 MHz, with its last trial near 433.76 MHz). Cause: the 15 ps step's trapezoidal error makes the DCO
 61 kHz slow in the search; the rest, about 65 kHz, is not traced. The
 threshold bench reads -7.8 ps at tt on the same extracted path, so it lies
 outside the path as that bench drives it: candidates are the supply drop and

@@ -7,67 +7,62 @@ time-to-voltage SAR calibration, in about 6.6 us.
 
 The DCO is divided by 128 and compared, period against period, with the
 reference (f_target/128, 3.39 MHz) in a dual-edge phase detector. A cascoded
-charge pump integrates the falling-edge and rising-edge pulses of two
-consecutive periods on a 2 pF MIM capacitor, with weights (-, -, +, +) over
-F1, R1, F2 and R2, so that the net charge is 2I(T_DIV - T_REF). A StrongARM
-comparator, referred to a replica capacitor, decides whether the DCO is fast or
+charge pump integrates the falling-edge and rising-edge pulses of the first
+reference period on one 2 pF MIM capacitor (VA) and those of the second on its
+twin (VB), with the same current, so that VB - VA = 2I(T_DIV - T_REF)/C. A
+StrongARM comparator weighs VA against VB to decide whether the DCO is fast or
 slow, and the SAR logic sets the 7-bit code MSB first, one bit every three
-reference periods. Trials run with the half-LSB cell off, and HALF is switched
-on with DONE, so the search rounds to the nearest code.
+reference periods. Between trials both capacitors are equalised and returned
+to a buffered copy of VR. Trials run with the half-LSB cell off, and HALF is
+switched on with DONE, so the search rounds to the nearest code.
 
 ```
  REF --> refbuf -------------------------------+
                                                v
  IBIAS > bias --> dco --> div4 --> div32 --> tvc (pd > cp > comp) --> sar --> CODE[6:0], DONE
             ^      ^ TANKP/N  (TSPC)  (logic,     ^                    |
-            |      +- coil lump, Q 10  retimed)   +-- CTRL, SWAP, PD_EN,
- BAND[1:0] -+   CODE, HALF <--------------------  CP_RST, COMP_CLK, HOLD <+
+            |      +- coil lump, Q 10  retimed)   +-- CTRL, SELA, SELB, PD_EN,
+ BAND[1:0] -+   CODE, HALF <--------------------  CP_RST, COMP_CLK, HOLD <-+
 ```
+
+The time-to-voltage path (pd, cp, comp) is drawn by `layout/tvc.py`, a short
+klayout.db script that writes `build/gds/` at build time
+(`doc/plots/tvc_layout.png`). The pump's source and sink are common-centroid
+with their mirror references, the comparator's input pair is a cross-quad,
+and VA and VB are interleaved 0.5 pF MIM units. Every sign-off run simulates
+the netlist that Magic extracts from this layout. The other blocks are
+simulated as schematics.
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level netlists with
-junction areas and estimated wire loads, kit cells extracted from the kit's
-layout), not from an extracted layout or a model. The run that made each is
-named beside it. "CI" is the sign-off run of `make check` on a clean clone of
-commit a96abf0, whose figures signoff writes to
-`build/signoff/meridian_cal/spec/values.csv`, and `sim` stands for
-`signoff sim signoff/meridian_cal.toml`.
+The run that made each figure is named beside it, with the netlist it
+simulated. "Extracted" means that pd, cp and comp ran from the netlist that
+Magic extracts from their layout (capacitance only) and the other blocks from
+their schematics; "schematic" means every block from its schematic. Kit cells
+are extracted from the kit's layout in both. "CI" is the sign-off run of
+`make check` on a clean clone of commit @CICOMMIT@, whose figures signoff writes
+to `build/signoff/meridian_cal/spec/values.csv` and
+`build/signoff/tvc/spec/values.csv`. A `make review-*` or `make crossings` run
+keeps its result in `doc/records/`. `sim` stands for a run of
+`signoff sim signoff/meridian_cal.toml`, made once and not kept.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Target margin at tt, 433.05, 433.92 and 434.79 MHz | 175.7, 326.5 and 186.7 kHz (codes 67, 64 and 62) | at least 0 | CI, calibrate |
-| Target margin at 433.92 MHz, ss_cold and ff_hot | -669.9 kHz (code 71, missed) and 202.0 kHz (code 63) | at least 0 | CI, calibrate |
-| Search time from reset release, every calibrate run | 6.614 to 6.641 us | at most 8.5 us | CI, calibrate |
-| Calibration-mode supply current, tt | 1.545 mA | at most 3.4 mA | CI, calibrate |
-| Supply pushing at the final code, tt, ss_cold, ff_hot | 0.561, 1.487, 0.473 MHz/V | at most 5 MHz/V (stretch) | CI, calibrate |
-| delta in the last trial, tt, ss_cold, ff_hot | -0.518, -0.825, -0.764 ns | within 2.5 ns | CI, calibrate |
-| Code shift under 50 mV ripple, tt, ss_cold, ff_hot | 0, 0, 0 codes | at most 1 | CI, ripple |
-| f(code 8) of the selected band, tt, ss_cold, ff_hot | 453.48, 460.82, 450.43 MHz | at least 434.79 MHz | CI, band |
-| f(code 119) of the selected band, tt, ss_cold, ff_hot | 416.87, 417.87, 418.54 MHz | at most 433.05 MHz | CI, band |
-| DCO start-up to 90%, codes 0 and 127, ss_cold | 60.5 and 70.2 ns | at most 200 ns | CI, startup |
-| Dump buffer phase margin, tt, ss_cold, ff_hot | 131.1, 141.2, 122.2 deg | at least 60 deg | CI, stability |
-| Threshold over 30 mismatch samples, ss_cold | +173.0 ps mean, 106.1 ps sigma (missed) | within 112 ps (mean and 3 sigma) | CI, threshold |
-| Threshold over 30 mismatch samples, ff_hot | +76.9 ps mean, 72.9 ps sigma (missed) | within 112 ps, and 90 ps by the project's row | CI, threshold |
-| Threshold at zero mismatch, tt, ss_cold, ff_hot | +82.8, +176.6, +85.9 ps | | `make review-threshold` |
-| Threshold shift from a 0.1% REF duty-cycle error, tt | -6.2 ps (missed) | within 5 ps | `make review-duty` |
-| Rounding runs, tt, targets 0.1 code above and below code 64 | code 64 with 255.8 kHz, code 65 with 39.5 kHz | at least 0 | `make review-rounding` |
-| Code step at tt, mean, smallest, largest | 330.2, 178.0, 584.0 kHz | | `make sweep` (tuning curve in `doc/plots/tuning_tt.png`) |
-| Transistors in the search | 211 | budget 200 | `python3 -m meridian_cal.netlist` |
-| CPU minutes of one search, eleven searches on eight cores | 43.4 to 45.6 | budget 30 | CI, calibrate and ripple |
-| CPU minutes of one search, tt and ss_cold, two searches at once | 34.5 and 34.5 | budget 30 | `make review-cpu` |
-| Wall time of the whole CI on 8 cores | 90.8 minutes (5446 s) | budget 90 | `.ci/run` on a clean clone, commit a96abf0 |
+| Figure | Value | Limit | Netlist | Run |
+|---|---|---|---|---|
+@CIROWS@| Threshold over 30 mismatch samples, ss_cold and ff_hot | -8.9 and -9.9 ps mean, 8.46 and 8.01 ps sigma (3-sigma bounds -34.2 to +16.5 ps) | within 112 ps; 90 ps at ff_hot | schematic | sim `threshold --schematic --samples 30 --corner ss_cold,ff_hot` |
+| Zero-mismatch threshold after a saturating trial, delta -2.5 and +2.5 ns | tt -10.9 and +4.7, ss_cold -10.9 and +1.6, ff_hot -10.9 and +4.7 ps | | extracted | `make review-threshold` |
+| Threshold after a saturating trial of each sign (VB low, VB high) | tt -7.8 and -10.9, ss_cold and ff_hot -10.9 and -10.9 ps | | extracted | `make review-saturation` |
+| Decision one code fast and one code slow (224 ps), VA - VB at the decision | Q as expected at every corner; +12.2 to +14.9 and -13.2 to -16.0 mV | | extracted | `make review-sign` |
+| Threshold shift from a 0.1% REF duty-cycle error, tt | -0.4 ps | within 5 ps | extracted | `make review-duty` |
+| Threshold at the search's solver settings against settled | +0.0 ps at 15 and 20 ps steps at every corner (the search runs at 15 ps) | within 20 ps | extracted | `make review-solver` |
+| Threshold sigma, comparator against the rest | @SPLIT@ | | extracted | `make review-split` with the samples of CI |
+| Rounding runs, tt, targets 0.1 code above and below code 64 (433.849 and 433.770 MHz) | no margin: both runs hit the bench's 110-minute limit in their DCO runs, while CI and other review runs shared the cores; their logs show final codes 63 and 64, where 64 is nearest for both | at least 0 | extracted | `make review-rounding` (failed, recorded) |
+| Blocks' shortest benches at eight crossings of the ranges | every bench ran and every row was met at all eight: f(code 8) at least 448.4 MHz, f(code 119) at most 424.1 MHz, start-up at most 86.6 ns (sf_cold), phase margin at least 89.2 deg, zero-mismatch threshold -10.9 to -7.8 ps, comparator decision at most 12.3 ns, memory 0 mV | the rows of each bench | extracted | `make crossings` |
+| Code step at tt, mean, smallest, largest | 330.2, 178.0, 584.0 kHz | | schematic (DCO alone) | `make sweep` of the first release (tuning curve in `doc/plots/tuning_tt.png`) |
+| Transistors in the search | 221 in the schematics, 288 in the extracted netlist | | both | `python3 -m meridian_cal.netlist`; the extracted count read from the netlists of `make review-cpu` |
+| CPU minutes of one search at tt, run alone | 28.9 | budget 20 (missed) | extracted | `make review-cpu` |
+@CPUROWS@| Wall time of the whole CI on 8 cores | @WALL@ | budget 90, limit 120 | | `.ci/run` on a clean clone, commit @CICOMMIT@ |
 
-The calibration misses at ss_cold, where the search ends about three codes
-from the code nearest the target, and the threshold misses its row at both
-corners. The threshold misses because the pump's source and sink steps
-differ by a few percent at the corners, and mismatch spreads it by 73 to
-106 ps (one sigma). At ss_cold that explains about one of the three codes, and
-the rest has not been traced yet. These rows stand in `signoff/pending` with
-their figures.
-The search is over its budgets of 200 transistors and 30 CPU minutes, and CI
-takes a minute more than its 90-minute aim, because eleven searches share
-eight cores.
+@SUMMARY@
 
 ## Running it
 
@@ -85,7 +80,12 @@ This runs every test, then the sign-off on every configuration in `signoff/`
 
 `make test` runs the unit tests of the measurement code alone. `make sweep`
 measures all 128 codes at typical and writes `doc/records/sweep_tt.csv` and
-`doc/plots/tuning_tt.png`.
+`doc/plots/tuning_tt.png`. `make gds` draws pd, cp and comp into
+`build/gds/`, and `make layout-plot` redraws `doc/plots/tvc_layout.png`.
+The review runs (`make review-threshold`, `review-saturation`, `review-sign`,
+`review-duty`, `review-solver`, `review-split`, `review-rounding` and
+`review-cpu`) and `make crossings` run outside CI and write their results,
+failures too, to `doc/records/`.
 
 ## Sign-off
 
@@ -102,16 +102,18 @@ the specification that is not built yet.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level meridian_cal |
+| layout/ | the klayout.db script that draws pd, cp and comp, and its picture |
 | rtl/ | the SAR controller and the divide-by-32 counter in SystemVerilog |
 | benches/ | ngspice decks of the benches |
-| meridian_cal/ | the bench driver of the searches, the sweep and the measurements |
-| tests/ | unit tests of the measurement code |
+| meridian_cal/ | the bench driver of the searches, the sweep, the measurements, the review runs and the crossings |
+| tests/ | unit tests of the measurement code, and the planted faults (tests/faults/) |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design notes, the review table, records and plots |
 
 ## Packages
 
-`.ci/run` installs `make` and `patch` with apt-get, and numpy, scipy, pytest
-and matplotlib with pip. ngspice 45, Verilator, the SKY130 PDK and `signoff`
+`.ci/run` installs `make` and `patch` with apt-get, and numpy, scipy, pytest,
+matplotlib and klayout (the Python module of KLayout, for the layout script)
+with pip. ngspice 45, Verilator, the SKY130 PDK and `signoff`
 are expected on the machine. Every package that the specification names is
 served.
