@@ -233,7 +233,10 @@ rounding that explains about one code of the nearly three. delta in the last
 trial is -0.83 ns. The rest was traced in the review of the first release
 to the pump capacitor's residue from the previous trial (next entries). Fix:
 the second release's exchanged capacitors and complete reset. The search at
-ss_cold now ends on code 74, the code nearest the target.
+ss_cold then ended on code 74, the code nearest the target, with bypass at a
+10 ps step (signoff sim of calibrate, not kept), and on code 73 with a
+margin of 27.5 kHz in CI at the 15 ps step without bypass (see "Search ends
+a code high in frequency").
 
 Threshold spread under mismatch
 -------------------------------
@@ -360,8 +363,8 @@ the final code's DCO runs do not. A search at tt then costs 28.9 CPU
 minutes alone (make review-cpu), so the 20-minute budget is missed and stays
 reported as such.
 
-Search ends a code high in frequency at tt
-------------------------------------------
+Search ends a code high in frequency
+------------------------------------
 
 At tt the search ended on code 63 for targets of 433.92 MHz (make
 review-cpu) and 433.849 MHz, and on code 64 for 433.770 MHz (make
@@ -379,6 +382,10 @@ step with bypass on the schematic, read it about 10 kHz or more the other way
 threshold bench reads -7.8 ps at tt on the same extracted path, so it lies
 outside the path as that bench drives it: candidates are the supply drop and
 the logic's switching in the search, and the edges of retime and refbuf,
-which the bench replaces by ideal sources. Open: the model of the third
-release, whose code_error compares its code with the transistors', is where
-this is to be split.
+which the bench replaces by ideal sources. CI's searches on commit ed07f5d
+ended one code lower than the first release's at every target: codes 66, 63
+and 61 at tt for 433.05, 433.92 and 434.79 MHz (67, 64 and 62 before), and
+73 at ss_cold, where a run with bypass at 10 ps ended on 74. The thinnest
+margins left are 27.5 kHz at ss_cold and 39.6 kHz at 433.05 MHz. Open: the
+model of the third release, whose code_error compares its code with the
+transistors', is where this is to be split.
