@@ -10,6 +10,7 @@ doc/records/review_NAME.txt, failures too.
 
 import csv
 import math
+import os
 import re
 import subprocess
 import sys
@@ -105,7 +106,8 @@ def run_cases(bench, cases):
         figures, error = attempt(bench, corner, out, settings)
         return label, figures, error
 
-    with ThreadPoolExecutor(min(len(cases), 9)) as pool:
+    # One ngspice process a core, so that no run waits on another for its time limit
+    with ThreadPoolExecutor(min(len(cases), os.cpu_count() or 1)) as pool:
         return list(pool.map(one, cases))
 
 
