@@ -8,7 +8,7 @@ PYTHON    ?= python3
 
 .PHONY: all deps logic gds layout-plot test check signoff calibrate sweep review review-threshold \
         review-saturation review-sign review-duty review-solver review-split review-rounding review-cpu \
-        crossings clean
+        crossings ripple-phases review-phases model flow logic-bench plots clean
 
 all: logic
 
@@ -59,6 +59,27 @@ check: test signoff
 calibrate: deps logic
 	signoff sim $(CONFIG) calibrate --corner tt --at target_mhz=433.92
 
+# Model of errors and noise at typical: block runs, then 1,000 draws
+model: deps
+	signoff sim $(CONFIG) model --corner tt
+
+# Logic bench and reset test in Icarus
+logic-bench: deps
+	signoff sim $(CONFIG) logic --corner tt
+
+# Stock OpenROAD flow of the logic, timed at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
+# Datasheet plots in doc/plots; SEARCH_RUN is a search run's folder, and
+# SIGNOFF_RUN a sign-off run's folder with the threshold row's samples
+SIGNOFF_RUN ?= build/signoff/meridian_cal
+plots: deps
+	$(PYTHON) -m meridian_cal.plots threshold $(SIGNOFF_RUN)
+	$(PYTHON) -m meridian_cal.plots residual tests/cases/model_parameters_tt.json
+	$(PYTHON) -m meridian_cal.plots ripple_phases doc/records/review_phases.txt
+	$(PYTHON) -m meridian_cal.plots search $(SEARCH_RUN)
+
 # Sweep of all 128 codes at typical, recorded in doc/records and doc/plots
 sweep: deps
 	signoff sim $(CONFIG) sweep --corner tt
@@ -74,6 +95,10 @@ review: review-threshold review-saturation review-sign review-duty review-solver
 review-threshold review-saturation review-sign review-duty review-solver review-rounding \
         review-cpu: logic gds
 	$(PYTHON) -m meridian_cal.review $(subst review-,,$@)
+
+# Rippled searches at four phases against REF at tt, recorded in doc/records
+ripple-phases review-phases: logic gds
+	$(PYTHON) -m meridian_cal.review phases
 
 # SPLIT_RUN=folder of a sign-off run reads its mismatch samples instead of running them
 review-split: logic gds

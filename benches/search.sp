@@ -40,7 +40,7 @@ XLD done 0 0 vdd vdd ncd sky130_fd_sc_hd__inv_1
 * a 10 ps step.
 .option klu vntol=1e-5 abstol=1e-10
 .save v(ref) v(rst_n) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
-+ v(xdut.refd) v(xdut.div) v(xdut.hold) i(vsup)
++ v(xdut.refd) v(xdut.div) v(xdut.hold) i(vsup) v(xdut.va) v(xdut.vb) v(xdut.comp_clk)
 
 .tran 15p {tstop}
 
@@ -48,6 +48,6 @@ XLD done 0 0 vdd vdd ncd sky130_fd_sc_hd__inv_1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata search.dat v(ref) v(rst_n) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(xdut.refd) v(xdut.div) v(xdut.hold) i(vsup)
+wrdata search.dat v(ref) v(rst_n) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(xdut.refd) v(xdut.div) v(xdut.hold) i(vsup) v(xdut.va) v(xdut.vb) v(xdut.comp_clk)
 .endc
 .end

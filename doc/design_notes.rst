@@ -8,7 +8,9 @@ of the first release's schematic, in which the pump integrated on one
 capacitor against a replica and SWAP exchanged UP and DN. The later entries
 are of the second release, whose pump integrates the two periods on VA and VB
 and whose time-to-voltage path (pd, cp, comp) is drawn. A run on the drawn
-path simulates the netlist that Magic extracts from it. There is no model yet.
+path simulates the netlist that Magic extracts from it. The last entries are
+of the third release, which adds the model, the HOLD launch flop and the
+logic's own benches.
 
 Logic saw no reset at time zero
 -------------------------------
@@ -389,3 +391,46 @@ and 61 at tt for 433.05, 433.92 and 434.79 MHz (67, 64 and 62 before), and
 margins left are 27.5 kHz at ss_cold and 39.6 kHz at 433.05 MHz. Open: the
 model of the third release, whose code_error compares its code with the
 transistors', is where this is to be split.
+
+HALF adds a fifth of a code
+---------------------------
+
+The model's block runs at tt (signoff sim of the model bench, pd, cp and comp
+extracted) weigh each bit of the array by the change of 1/f^2 that it makes
+alone. Against bit 0, bits 1 to 6 weigh 2.56, 5.46, 11.03, 22.08, 44.25 and
+88.85, and HALF weighs 0.275. Bit 0 itself is about 0.72 of an average step
+(1/64 of bit 6), so HALF lowers the frequency by about 0.2 of a code, about
+60 kHz at code 64, where half a code was intended. Every search therefore
+rounds at f(k) with HALF off, which lies only 60 kHz above the final
+frequency of code k, not half a step. At 433.92 MHz the rounding point
+between codes 63 and 64 is f(64) with HALF off, 433.852 MHz in the model's
+run, so the trial at code 64 reads the DCO slow and the search ends on
+code 63, whose frequency with HALF on is 434.37 MHz, 453 kHz above the
+target. The step between codes 63 and 64 is 580 kHz, the largest of the
+array (finding 17). Cause: HALF's MIM was sized at half the LSB's drawn
+capacitance, but the low bits' switches and plates add fixed capacitance
+that does not scale, so the drawn ratios are not the weights. Fix: not made
+in this release. HALF must be sized against the measured weight of bit 0,
+and the low bits re-weighted, which changes the DCO and every search. The
+margin rows hold, because the target stays between the final code's
+neighbours, and the model's residual at tt, 467 kHz at the 99th percentile,
+meets its stretch row of 500 kHz by a small margin.
+
+This also explains the entry before. It assumed that the trial at code 64
+runs half an average code (165 kHz) above f(64) with HALF on, and so found a
+bias of at least 126 kHz in the search. With HALF at 60 kHz, the trial runs
+near 433.87 MHz in the sweep's terms, below the target, and code 63 is what
+the SAR must give. The model's search, which uses the same measured weights
+and the threshold bench's -7.8 ps, ends on code 63 too.
+
+Decks rerun outside signoff read other frequencies
+--------------------------------------------------
+
+A band run's deck (the DCO at code 64, 160 ns), copied from its run folder
+and run with plain ``ngspice -b``, read 434.146 MHz, where the same deck
+under signoff had read 433.852 MHz. Cause: signoff starts ngspice with its
+own start-up file, which sets ``ngbehavior=hsa`` among others, and a plain
+run reads no such file. Fix: every figure in the project comes from a run
+through signoff (``signoff sim`` or a command bench), and a deck rerun by
+hand gets ``SPICE_USERINIT_DIR`` pointed at signoff's ``spice`` folder of
+that run.

@@ -172,20 +172,26 @@ ss_cold and two searches at tt with other solver steps. The plan was changed
        250 CPU minutes of threshold samples and short runs.
      - serious
      - The model's agreement is judged in the calibrate command on its own
-       search (third release). The saturating trial is kept short (the last
-       period of the previous trial and the reset), and the bisection window
-       is 200 ps in seven steps.
-     - One search at tt run alone (``make review-cpu``) and CI's wall time,
-       both in the README.
+       search: its block runs go beside the search, two ngspice processes at
+       a time, and the model runs no search of its own. The saturating trial
+       is kept short (the last period of the previous trial and the reset),
+       and the bisection window is 200 ps in seven steps.
+     - Row model_agreement (calibrate.code_error at every corner). One search
+       at tt run alone (``make review-cpu``) and CI's wall time, both in the
+       README.
    * - 15
      - A HOLD launch flop clocked by REF would sample HOLD on the edge that
        changes it, so the comparator would never fire.
      - serious
-     - The logic raises a release request at the REF fall before; the flop
-       launches only HOLD's fall; HOLD rises asynchronously.
-     - Comes with the launch flop and the logic bench in the third release
-       (pending list: hold_launch_flop, logic_bench). Row delta_bound holds
-       now.
+     - Every change of the SAR is made on a REF fall. It raises
+       release_request at the fall before a release, and the launch flop
+       (``cells/launch.spice``, static, clocked by REFD) samples it on the
+       rise, so HOLD = hold_request and not Q falls on that edge alone.
+       hold_request rises at 5T/2 and HOLD with it, without a clock.
+     - The logic bench (row logic_bench) models the flop and checks that
+       every release comes exactly 3T after the last and that the count is
+       cleared at each release. Row delta_bound at every corner, with the
+       flop at transistor level in every search.
    * - 16
      - The search's time step sets both its cost and its accuracy. At tt a
        50 ps step ended on code 63 instead of 64.
@@ -203,8 +209,10 @@ ss_cold and two searches at tt with other solver steps. The plan was changed
      - The binary array is not uniform: the tt sweep's steps run from 178 to
        584 kHz.
      - minor
-     - The model will carry the measured bit weights (third release).
-     - ``make sweep``; the model is on the pending list.
+     - The model carries the measured weights: its block runs time the DCO
+       at code 0, at each bit alone and with HALF alone, at the corner.
+     - ``make sweep``; the model's weights, printed by the calibrate and
+       model benches as model_bitN_weight_lsb and model_half_weight_lsb.
    * - 18
      - The node between the steering and select switches carried VA's voltage
        into VB at the exchange, an error of C_S/C times delta.
@@ -214,7 +222,7 @@ ss_cold and two searches at tt with other solver steps. The plan was changed
        each period at the same voltage.
      - ``make review-threshold`` at delta -2.5 and +2.5 ns at every corner.
 
-The project's own reading of the plan and the specification found three more
+The project's own reading of the plan and the specification found four more
 cases, checked against the design as built.
 
 .. list-table::
@@ -238,9 +246,11 @@ cases, checked against the design as built.
        between about -2.1 and +0.2 ns with the Verilated logic, so about 2 ns
        of routed delay still fits. When the logic is routed, HOLD's release
        must be launched by a transistor-level flop clocked by REF, outside the
-       routed logic, with refbuf matched to that path.
-     - Row delta_bound. The launch flop comes with the logic's third-release
-       parts and is on the pending list (hold_launch_flop).
+       routed logic, with refbuf matched to that path. The launch flop
+       (finding 15) now does this, so the routed logic's delays reach only
+       the request, half a period ahead of the edge.
+     - Row delta_bound, and the flow's slack rows, which time the request
+       against the rising ref_clk edge.
    * - 20
      - The threshold row is judged on the schematic, in the configuration of
        kind models, while the specification sets 112 ps on the extracted path.
@@ -262,3 +272,14 @@ cases, checked against the design as built.
      - The project row threshold_ff_hot holds the threshold within 90 ps
        (mean and 3 sigma, 30 samples) at ff_hot, beside the locked row.
      - Row threshold_ff_hot.
+   * - 22
+     - The comparator's clock follows the DCO, not REF. COMP_CLK rises at
+       prescaler count 73, while the SAR reads the decision at 5T/2. A trial
+       DCO slower than the target by more than about 7% leaves the
+       comparator under 20 ns before the read.
+     - minor
+     - None needed within the band: the first trial is at most about 5% off,
+       and the comparator decides within 12.2 ns at ss_cold.
+     - The logic bench models a 20 ns comparator and fails a trial whose
+       decision is not settled at the read. It prints the smallest margin
+       it saw (21.4 ns over its 320 cases).

@@ -4,6 +4,7 @@ Run by signoff as a command bench, once per corner and target:
 
     python3 -m meridian_cal.bench calibrate
     python3 -m meridian_cal.bench ripple
+    python3 -m meridian_cal.bench search    (settings ripple_mv and phase_deg)
 """
 
 import os
@@ -20,6 +21,9 @@ FIRST_BAND = 1
 BAND_CENTRE_MHZ = 433.92
 PUSHING_STEP_V = 0.05
 RIPPLE_V = 0.05
+# Phase of the ripple's rising edge after REF's rising edge
+RIPPLE_PHASE_DEG = 180
+REF_FIRST_FALL_S = 10e-9
 DCO_RUN_S = 260e-9
 BAND_RUN_S = 160e-9
 SEARCH_STOP_MARGIN_S = 100e-9
@@ -53,12 +57,19 @@ class Bench:
     def log(self, text):
         print(f"meridian: {text}", flush=True)
 
-    def compose(self, template, name, params, includes=()):
-        """Write a runnable deck from a bench template and return its folder."""
+    def compose(self, template, name, params, includes=(), strip=False):
+        """Write a runnable deck from a bench template and return its folder.
+
+        strip drops the template's own .lib and .include lines, which a deck
+        that signoff also runs keeps for use outside signoff.
+        """
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         text = (self.root / template).read_text().replace("$ROOT", str(self.root))
         body = text.splitlines()
+        if strip:
+            body = body[:1] + [line for line in body[1:]
+                               if not line.lower().startswith((".lib", ".include"))]
         lines = [body[0], f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {self.root / path}" for path in includes]
         lines += [f".param {key}={value}" for key, value in params.items()]
@@ -108,21 +119,32 @@ class Bench:
         self.log(f"band {band} chosen")
         return band
 
-    def search(self, band, ripple=0.0):
+    def search(self, band, ripple=0.0, phase_deg=RIPPLE_PHASE_DEG):
         """Search from reset release; returns code, times, current and delta."""
         tref = 128 / (self.target_mhz * 1e6)
         stop = 20e-9 + 0.5 * tref + 22.5 * tref + SEARCH_STOP_MARGIN_S
-        params = dict(tref=tref, ripple=ripple, ripple_delay=20e-9, band_b1=(band >> 1) & 1,
-                      band_b0=band & 1, tstop=stop)
-        name = f"search_r{round(ripple * 1e3)}"
+        params = dict(tref=tref, ripple=ripple, ripple_delay=ripple_delay(phase_deg, tref),
+                      band_b1=(band >> 1) & 1, band_b0=band & 1, tstop=stop)
+        name = f"search_r{round(ripple * 1e3)}_p{round(phase_deg)}"
         folder = self.compose("benches/search.sp", name, params,
                               includes=["cells/meridian_cal.spice"])
-        self.log(f"search at {self.target_mhz} MHz, band {band}, ripple {ripple * 1e3:.0f} mV")
+        self.log(f"search at {self.target_mhz} MHz, band {band}, ripple {ripple * 1e3:.0f} mV "
+                 f"at {phase_deg:g} deg")
         seconds = self.simulate(folder)
         self.log(f"search took {seconds / 60:.1f} CPU minutes at {self.corner}")
         result = summarise_search(measure.read_table(folder / "search.dat"), self.vdd)
         result["cpu_minutes"] = seconds / 60
         return result
+
+
+def ripple_delay(phase_deg, tref):
+    """Time of the ripple's first rising edge, phase_deg after a rising REF edge.
+
+    The deck's REF starts high, falls at REF_FIRST_FALL_S and rises half a
+    period later.
+    """
+    first_rise = REF_FIRST_FALL_S + tref / 2
+    return first_rise + (phase_deg % 360) / 360 * tref
 
 
 def nearest_band(band_frequency, centre, start=FIRST_BAND):
@@ -172,9 +194,18 @@ def summarise_search(data, vdd):
 
 
 def calibrate(bench):
+    from meridian_cal import blocks, model
+
     band = bench.choose_band()
-    result = bench.search(band)
+
+    # Run the model's block runs beside the search, in their own folders
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        parameters = pool.submit(blocks.measure_parameters, bench, band)
+        result = bench.search(band)
+        params = parameters.result()
     code = result["code"]
+    model_code = model.search(params, bench.target_mhz * 1e6)
+    bench.log(f"model search ends on code {model_code}, the transistors' on code {code}")
     bench.log(f"final code {code}, DONE {1e6 * (result['done'] - result['release']):.3f} us "
               "after reset release")
     if not 0 < code < 127:
@@ -195,22 +226,36 @@ def calibrate(bench):
     print(f"pushing_mhz_per_v = {measure.pushing(f_high, f_low, 2 * PUSHING_STEP_V) / 1e6:.3f}")
     print(f"delta_ns = {1e9 * result['delta']:.3f}")
     print(f"search_cpu_min = {result['cpu_minutes']:.1f}")
+    blocks.report(params)
+    print(f"model_code = {model_code}")
+    print(f"code_error = {measure.code_shift(code, model_code)}")
 
 
 def ripple(bench):
     band = bench.choose_band()
+    phase = float(os.environ.get("SIGNOFF_PHASE_DEG", RIPPLE_PHASE_DEG))
 
     # Run the clean and the rippled search side by side, each in its own folder
     # and its own single-threaded ngspice, so that the bench takes one search's time.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        clean, rippled = pool.map(lambda level: bench.search(band, ripple=level),
+        clean, rippled = pool.map(lambda level: bench.search(band, ripple=level, phase_deg=phase),
                                   (0.0, RIPPLE_V))
     bench.log(f"clean code {clean['code']}, rippled code {rippled['code']}")
     print(f"code_shift = {measure.code_shift(clean['code'], rippled['code'])}")
 
 
+def search(bench):
+    """One search, with the ripple and phase given by the run's settings."""
+    band = bench.choose_band()
+    level = float(environment("SIGNOFF_RIPPLE_MV")) * 1e-3
+    phase = float(environment("SIGNOFF_PHASE_DEG"))
+    result = bench.search(band, ripple=level, phase_deg=phase)
+    print(f"final_code = {result['code']}")
+    print(f"t_search_us = {1e6 * (result['done'] - result['release']):.4f}")
+
+
 def main(argv):
-    benches = {"calibrate": calibrate, "ripple": ripple}
+    benches = {"calibrate": calibrate, "ripple": ripple, "search": search}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m meridian_cal.bench {'|'.join(benches)}", file=sys.stderr)
         return 2

@@ -74,7 +74,7 @@ def main():
         subcircuits = search_subcircuits(Path.cwd())
         print(f"meridian: the search holds {count_transistors(subcircuits, 'meridian_cal')} "
               "transistors")
-        for name in ("bias", "dco", "div4", "retime", "refbuf", "pd", "cp", "comp"):
+        for name in ("bias", "dco", "div4", "retime", "refbuf", "launch", "pd", "cp", "comp"):
             print(f"meridian:   {name} {count_transistors(subcircuits, name)}")
     except MeasureError as error:
         print(f"meridian: failed: {error}", file=sys.stderr)

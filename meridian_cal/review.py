@@ -2,7 +2,7 @@
 
     python3 -m meridian_cal.review NAME
 
-NAME is one of threshold, saturation, sign, duty, solver, split, rounding and cpu.
+NAME is one of threshold, saturation, sign, duty, solver, split, rounding, cpu and phases.
 
 Each run goes through signoff sim and its figures are written to
 doc/records/review_NAME.txt, failures too.
@@ -373,9 +373,51 @@ def cpu():
     return 0 if figures else 1
 
 
+PHASES_DEG = (0, 90, 180, 270)
+
+
+def worst_phase(clean, rippled):
+    """Phase whose rippled code lies furthest from the clean one; the first such on a tie."""
+    shifts = {phase: abs(code - clean) for phase, code in rippled.items()}
+    if not shifts:
+        raise MeasureError("no rippled search gave a code")
+    return max(shifts, key=lambda phase: (shifts[phase], -list(shifts).index(phase)))
+
+
+def phases():
+    """Rippled searches at four phases of the ripple against REF, beside a clean one, at tt."""
+    cases = [("phase clean", "tt", ["target_mhz=433.92", "ripple_mv=0", "phase_deg=0"])]
+    cases += [(f"phase {phase}", "tt", ["target_mhz=433.92", "ripple_mv=50", f"phase_deg={phase}"])
+              for phase in PHASES_DEG]
+    results = {label: (figures, error) for label, figures, error in run_cases("search", cases)}
+    lines, status = [], 0
+    figures, error = results["phase clean"]
+    clean = int(figures["final_code"][0]) if figures else None
+    lines.append(f"clean: final code {clean}" if figures else f"clean: failed, {error}")
+    rippled = {}
+    for phase in PHASES_DEG:
+        figures, error = results[f"phase {phase}"]
+        if not figures:
+            lines.append(f"{phase} deg: failed, {error}")
+            status = 1
+            continue
+        rippled[phase] = int(figures["final_code"][0])
+        shift = "" if clean is None else f", code shift {abs(rippled[phase] - clean)}"
+        lines.append(f"{phase} deg: final code {rippled[phase]}{shift}, "
+                     f"t_search_us = {figures['t_search_us'][0]:g}")
+    if clean is None:
+        status = 1
+    else:
+        lines.append(f"worst phase: {worst_phase(clean, rippled)} deg")
+    record("phases", "Searches at 433.92 MHz and tt under 50 mV of 3.39 MHz supply ripple, its "
+           "rising edge at four phases after a rising REF edge, beside a clean search", lines)
+    return status
+
+
 def main(argv):
     runs = {"threshold": threshold, "saturation": saturation, "sign": sign, "duty": duty,
-            "solver": solver, "split": split, "rounding": rounding, "cpu": cpu}
+            "solver": solver, "split": split, "rounding": rounding, "cpu": cpu,
+            "phases": phases}
     if not (len(argv) == 2 and argv[1] in runs or len(argv) == 3 and argv[1] == "split"):
         print(f"usage: python3 -m meridian_cal.review {'|'.join(runs)}, or split RUN_FOLDER",
               file=sys.stderr)

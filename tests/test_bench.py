@@ -116,3 +116,12 @@ def test_nearest_band_fails_on_bands_out_of_order():
     table = {**BAND_TABLE, 2: 440.0e6}
     with pytest.raises(measure.MeasureError, match="out of order"):
         walk(420.0e6, table)
+
+
+def test_ripple_delay_follows_the_phase_after_a_rising_ref_edge():
+    tref = 128 / 433.92e6
+    rise = bench.REF_FIRST_FALL_S + tref / 2
+    assert bench.ripple_delay(0, tref) == pytest.approx(rise, rel=1e-12)
+    assert bench.ripple_delay(90, tref) - rise == pytest.approx(tref / 4, rel=1e-9)
+    assert bench.ripple_delay(270, tref) - rise == pytest.approx(3 * tref / 4, rel=1e-9)
+    assert bench.ripple_delay(450, tref) == pytest.approx(bench.ripple_delay(90, tref), rel=1e-12)

@@ -106,3 +106,12 @@ def test_parse_sim_reads_a_range_as_its_two_ends():
 def test_parse_sim_refuses_a_garbled_figure():
     with pytest.raises(MeasureError, match="unreadable"):
         review.parse_sim("band tt: f_code8_mhz=453.4.2, f_code119_mhz=416.9\n", "band")
+
+
+def test_worst_phase_takes_the_largest_shift_in_either_order():
+    assert review.worst_phase(64, {0: 64, 90: 65, 180: 64, 270: 63}) == 90
+    assert review.worst_phase(64, {0: 62, 90: 65, 180: 64, 270: 64}) == 0
+    assert review.worst_phase(64, {0: 64, 90: 64, 180: 66, 270: 65}) == 180
+    assert review.worst_phase(64, {0: 64, 90: 64, 180: 64, 270: 64}) == 0
+    with pytest.raises(review.MeasureError):
+        review.worst_phase(64, {})

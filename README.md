@@ -17,13 +17,26 @@ to a buffered copy of VR. Trials run with the half-LSB cell off, and HALF is
 switched on with DONE, so the search rounds to the nearest code.
 
 ```
- REF --> refbuf -------------------------------+
-                                               v
+ REF --> refbuf --+---------------------------+
+                  v                           v
  IBIAS > bias --> dco --> div4 --> div32 --> tvc (pd > cp > comp) --> sar --> CODE[6:0], DONE
             ^      ^ TANKP/N  (TSPC)  (logic,     ^                    |
-            |      +- coil lump, Q 10  retimed)   +-- CTRL, SELA, SELB, PD_EN,
- BAND[1:0] -+   CODE, HALF <--------------------  CP_RST, COMP_CLK, HOLD <-+
+            |      |  coil lump, Q 10  retimed)   +-- CTRL, SELA, SELB, PD_EN, COMP_CLK
+ BAND[1:0] -+      +- CODE, HALF <-------------------------------------+
+                  launch (REFD) <-- release and hold requests ---------+
+                    +--> HOLD (prescaler, counter, pump reset)
 ```
+
+HOLD's release is launched by a static transistor-level flop clocked by the
+buffered reference (`cells/launch.spice`), outside the logic. The logic
+raises a release request at the REF fall before each release, the flop
+samples it on the rising edge and lowers HOLD there, and HOLD rises with the
+logic's hold request at 5T/2. The routed logic's delays therefore reach only
+the request, half a period ahead of the edge, and never the offset delta.
+
+The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating
+conditions, how a calibration runs, the model and every result with its
+run.
 
 The time-to-voltage path (pd, cp, comp) is drawn by `layout/tvc.py`, a short
 klayout.db script that writes `build/gds/` at build time
@@ -107,7 +120,14 @@ This runs every test, then the sign-off on every configuration in `signoff/`
 
     make check
 
-`make test` runs the unit tests of the measurement code alone. `make sweep`
+`make test` runs the unit tests alone. `make model` runs the model's block
+runs and its 1,000 draws at typical, `make logic-bench` the logic's bench and
+reset test in Icarus, and `make flow` the OpenROAD flow of the logic.
+`make ripple-phases` runs the rippled search at four phases against REF at
+typical and records the code shift at each in `doc/records/review_phases.txt`.
+`make plots` redraws the datasheet's curves from a sign-off run
+(`SIGNOFF_RUN`), a search run (`SEARCH_RUN`), the phases record and the
+committed model parameters. `make sweep`
 measures all 128 codes at typical and writes `doc/records/sweep_tt.csv` and
 `doc/plots/tuning_tt.png`. `make gds` draws pd, cp and comp into
 `build/gds/`, and `make layout-plot` redraws `doc/plots/tvc_layout.png`.
@@ -130,6 +150,29 @@ their rows) and `signoff/tvc.toml` (the drawn pd, cp and comp: Magic DRC,
 netgen LVS, the zero-mismatch threshold of the extracted path, and a planted
 layout fault that LVS must catch).
 
+## OpenROAD flow of the logic
+
+The SAR controller and the divide-by-32 counter are placed and routed on
+sky130_fd_sc_hd by the stock OpenROAD flow scripts, configured in
+`flow/config.mk` and constrained by `flow/constraint.sdc`. You run it with
+`make flow`, or with `python3 -m meridian_cal.flow` from the project's root.
+It builds from scratch in `build/flow/` in about two minutes on four cores.
+The flow repairs timing at two Liberty corners, ss at 1.60 V and ff at
+1.95 V, both at -40 C, because the kit has no view at 1.62 or 1.98 V and
+these are the nearest slow and fast ones. After routing, `flow/signoff.tcl`
+loads the final database, reads both corners, the flow's extracted
+parasitics and the committed SDC, and applies a 5% early and late derate.
+It prints the worst setup and hold slack over both corners (setup_slack_ns,
+hold_slack_ns) and the violations that the detailed router left
+(route_violations). The SAR is timed on the falling edge of ref_clk
+(295 ns), the counter on pclk, constrained at 8.0 ns, and div_d against the
+falling pclk edge at which it is retimed outside the logic. rst_n and hold
+are asynchronous, so they are bounded by a maximum delay instead of a
+recovery check. The flow's `make lvs` fails as installed, so it is not used,
+and the routed block gets no DRC or LVS of its own. When a tool is missing, a
+stage fails or a report can't be read, the command exits with an error and
+prints no figure, and the logs are in `build/flow/`.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -137,9 +180,10 @@ layout fault that LVS must catch).
 | cells/ | one SPICE subcircuit a block, and the top level meridian_cal |
 | layout/ | the klayout.db script that draws pd, cp and comp, and its picture |
 | rtl/ | the SAR controller and the divide-by-32 counter in SystemVerilog |
-| benches/ | ngspice decks of the benches |
-| meridian_cal/ | the bench driver of the searches, the sweep, the measurements, the review runs and the crossings |
-| tests/ | unit tests of the measurement code, and the planted faults (tests/faults/) |
+| flow/ | the OpenROAD flow's configuration, constraints and timing script for the logic |
+| benches/ | ngspice decks of the benches, and the logic's Icarus testbench |
+| meridian_cal/ | the bench driver of the searches, the model and its block runs, the logic bench, the flow script, the sweep, the measurements, the plots, the review runs and the crossings |
+| tests/ | unit tests, the planted faults (tests/faults/) and the project's own test inputs (tests/cases/) |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design notes, the review table, records and plots |
 
@@ -147,6 +191,8 @@ layout fault that LVS must catch).
 
 `.ci/run` installs `make` and `patch` with apt-get, and numpy, scipy, pytest,
 matplotlib and klayout (the Python module of KLayout, for the layout script)
-with pip. ngspice 45, Verilator, the SKY130 PDK and `signoff`
-are expected on the machine. Every package that the specification names is
-served.
+with pip. ngspice 45, Verilator, Icarus Verilog (`iverilog` and `vvp`),
+OpenROAD with Yosys (read_slang built in), the OpenROAD flow scripts under
+`FLOW_HOME` (`.ci/run` takes `/opt/orfs/flow` when it is unset), the SKY130
+PDK with sky130_fd_sc_hd, and `signoff` are expected on the machine. Every
+package that the specification names is served.
