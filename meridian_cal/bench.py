@@ -22,7 +22,7 @@ BAND_CENTRE_MHZ = 433.92
 PUSHING_STEP_V = 0.05
 RIPPLE_V = 0.05
 # Phase of the ripple's rising edge after REF's rising edge
-RIPPLE_PHASE_DEG = 180
+RIPPLE_PHASE_DEG = 45
 REF_FIRST_FALL_S = 10e-9
 DCO_RUN_S = 260e-9
 BAND_RUN_S = 160e-9
