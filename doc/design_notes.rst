@@ -434,3 +434,14 @@ run reads no such file. Fix: every figure in the project comes from a run
 through signoff (``signoff sim`` or a command bench), and a deck rerun by
 hand gets ``SPICE_USERINIT_DIR`` pointed at signoff's ``spice`` folder of
 that run.
+
+Rippled search stopped on coincident edges
+------------------------------------------
+
+The first ``make ripple-phases`` swept the ripple's rising edge at 0, 90, 180
+and 270 deg after a rising REF edge. The search at 180 deg stopped at 4.43 us
+with ``Timestep too small``, and so did two calibrations at ss_cold and
+ff_hot whose ripple source, at 0 mV, kept its edges at 180 deg. Cause: at
+0 and 180 deg the ripple's edges fall on REF's edges, and ngspice met two
+breakpoints a rounding error apart. Fix: the sweep runs at 45, 135, 225 and
+315 deg, between REF's edges, and the ripple bench uses the worst of those.

@@ -36,6 +36,8 @@ fixes of findings 2 to 4 are stated as they stand now.
        433.770 MHz). On the first release both runs met: the first ended on
        code 64 with a margin of 255.8 kHz, the second on code 65 with
        39.5 kHz. ``doc/records/review_rounding.txt`` holds the latest run.
+       The model's block runs read HALF at 0.2 to 0.3 of bit 0's weight, not
+       half (design notes, "HALF adds a fifth of a code").
    * - 2
      - The pulse sum measured low half-periods instead of periods. Each ps of
        rise against fall skew moved the threshold by 2 ps, and ripple locked

@@ -21,7 +21,9 @@ FIRST_BAND = 1
 BAND_CENTRE_MHZ = 433.92
 PUSHING_STEP_V = 0.05
 RIPPLE_V = 0.05
-# Phase of the ripple's rising edge after REF's rising edge
+# Phase of the ripple's rising edge after REF's rising edge. make
+# ripple-phases found no code shift at any of its four phases at tt
+# (doc/records/review_phases.txt), so the worst is the first of them.
 RIPPLE_PHASE_DEG = 45
 REF_FIRST_FALL_S = 10e-9
 DCO_RUN_S = 260e-9

@@ -1,0 +1,350 @@
+meridian-cal datasheet
+======================
+
+meridian-cal is a 433.92 MHz carrier source for the OOK transmitter of a
+wearable sensor chip on SKY130. It contains a complementary LC DCO with a
+7-bit binary MIM array, and calibrates that array against a divided crystal
+reference by itself after every reset. The calibration is a successive
+approximation search on period differences: the DCO divided by 128 is
+compared, period against period, with the reference, and a time-to-voltage
+converter turns the difference into a voltage that a comparator weighs. The
+search leaves the DCO on the code nearest the reference, within one code of
+330 kHz, about 6.6 us after reset release. You keep the code for as long as
+the part transmits, and start a new calibration with a new reset.
+
+.. image:: plots/tuning_tt.png
+   :alt: Tuning curve at tt
+
+The tuning curve above is the DCO alone at every code of the selected band at
+tt (``make sweep``, schematic). The array is binary, but its three low bits
+carry fixed parasitics that do not scale, so the step runs from 178 to
+584 kHz and grows at every eighth code.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, shared with the chip's logic
+   * - RST_N
+     - in
+     - Reset, active low. Its release enables the DCO and the bias and starts
+       a calibration. Hold it low across one falling and one rising REF edge.
+   * - REF
+     - in
+     - Reference, the target frequency divided by 128 (3.39 MHz for
+       433.92 MHz), a square wave at the core supply
+   * - IBIAS
+     - in
+     - 100 uA bias current into the pin
+   * - B1, B0
+     - in
+     - Band bits. Each adds a fixed capacitor (B0 about 24 MHz, B1 about
+       48 MHz). Set them once per corner so that the targets lie at least
+       eight codes inside the array's range.
+   * - CODE6 to CODE0
+     - out
+     - The array's code, MSB first. It holds the final code after DONE.
+   * - HALF
+     - out
+     - The half-LSB cell, off during the trials and on from DONE
+   * - DONE
+     - out
+     - Rises when the search is complete
+   * - TANKP, TANKN
+     - analog
+     - The tank. The 20 nH coil (Q of 10 at 434 MHz) is outside the drawn
+       core and is modelled as a lump.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Condition
+     - Range
+     - Corner in the results
+   * - Supply
+     - 1.62 to 1.98 V
+     - 1.62 V (ss_cold), 1.8 V (tt), 1.98 V (ff_hot)
+   * - Temperature
+     - -20 to 85 C
+     - -20 C (ss_cold), 27 C (tt), 85 C (ff_hot)
+   * - Process
+     - SKY130 ss to ff
+     - ss with high R and C, typical, ff with low R and C
+   * - Target frequency
+     - 433.05 to 434.79 MHz
+     - 433.92 MHz at every corner, all three at tt
+   * - Supply ripple while calibrating
+     - 50 mV peak to peak, 3.39 MHz, through 2 ohm
+     - every corner
+
+How a calibration runs
+----------------------
+
+Reset release enables the DCO's tail and the bias. The logic waits one
+reference period for the DCO and VR to settle, and then tests bits 6 to 0,
+one bit every three reference periods (T, 295 ns at 433.92 MHz).
+
+For every bit the logic sets the trial code with HALF off, and asks for a
+release half a period ahead. A transistor-level flop clocked by the buffered
+reference launches the release on the next rising REF edge: HOLD falls, the
+prescaler (a TSPC divide-by-4) starts on the next DCO edge, and the
+divide-by-32 counter in the logic leaves its clear. The phase detector
+compares the edges of the divided DCO (DIV) with those of the reference. The
+charge pump integrates both pulses of the first reference period onto VA and
+both pulses of the second onto VB, with the same current, so that VB - VA is
+2I(T_DIV - T_REF)/C. At 9T/4 the StrongARM comparator weighs VA against VB,
+and at 5T/2 the logic keeps the bit if the DCO is fast and clears it if it is
+slow. HOLD then rises, which stops the prescaler and returns VA and VB to the
+buffered mid-rail reference, and the next trial follows at 3T. After the last
+trial DONE rises and HALF is switched on, so the search, whose trial at code
+k tests the frequency with HALF off, rounds to the nearer of two codes. With
+reset released just after a rising REF edge, DONE rises 22.5 T later,
+6.63 us at 433.92 MHz.
+
+.. image:: plots/search.png
+   :alt: One search
+
+The plot shows one search at tt and 433.92 MHz on transistors: the code in
+force against time from reset release, and VA - VB at each decision. A
+positive difference reads a fast DCO, so the bit is kept.
+
+The threshold of the time-to-voltage path decides how well the search
+rounds. One code is 224 ps of period difference at 434 MHz, so a decision
+error of up to half a code, 112 ps, still leaves the target between the final
+code's neighbours.
+
+.. image:: plots/threshold.png
+   :alt: Threshold over mismatch samples
+
+The threshold over 30 fixed-seed mismatch samples at ss_cold and ff_hot, on
+the netlist extracted from the drawn path, stays within -36 to +18 ps at mean
+plus and minus 3 sigma.
+
+The calibration runs while the chip's logic switches on the same supply. A
+50 mV square ripple at the reference frequency moved no search by a code at
+any of four phases against REF at tt.
+
+.. image:: plots/ripple_phases.png
+   :alt: Code shift against the ripple's phase
+
+The model
+---------
+
+A Python model (``meridian_cal/model.py``) follows the search with the
+circuit's measured errors: the DCO's frequency from the weight of each bit and
+of HALF, timed in short runs of the DCO alone, supply pushing from two runs at
+plus and minus 50 mV, the pump's current and slope from a run of the pump, the
+path's threshold from the threshold bench, and the SAR with its rounding. The
+comparator's noise is an estimate: ngspice has no periodic noise analysis and
+its devices are silent in transient, so the noise is taken from ``.noise`` of
+a replica of the comparator's input pair and tail at the start of a decision,
+over a bandwidth of 1/(2 ns). The offset's spread is the comparator's budget of
+1.0 mV sigma, not a run. Each parameter comes from a run at the same corner.
+The calibrate bench runs the block runs beside its own search and compares
+the model's final code with the transistors' (code_error). The model bench
+draws 1,000 parts with fixed seeds, each with its own offset, capacitor
+ratio, noise at each decision and a supply step of up to 25 mV between
+calibration and use, and prints the 99th percentile of the frequency
+residual.
+
+.. image:: plots/residual.png
+   :alt: Model residual over 1,000 draws
+
+At tt and 433.92 MHz almost every draw ends on code 63, about 450 kHz above
+the target. The target lies between codes 63 and 64, where the array's step
+is 580 kHz, and HALF lowers the frequency by only 0.275 of bit 0's weight,
+about 60 kHz, where half a step was intended. The margin rows hold, because
+the target stays between the final code's neighbours.
+
+Layout
+------
+
+.. image:: plots/tvc_layout.png
+   :alt: Layout of the time-to-voltage path
+
+The time-to-voltage path (phase detector, charge pump and comparator) is
+drawn by a klayout.db script. The pump's source and sink are common-centroid
+with their mirror references, the comparator's input pair is a cross-quad, and
+VA and VB are interleaved 0.5 pF MIM units. It is clean in Magic DRC and
+netgen LVS, and every result below marked extracted simulates the netlist
+that Magic extracts from it, capacitance only. The other blocks are simulated
+from their schematics with estimated wire loads.
+
+Results
+-------
+
+Every figure names the run that made it and the netlist that it simulated.
+"Extracted" means that pd, cp and comp ran from the netlist that Magic
+extracts from their layout and every other block from its schematic, with
+kit cells extracted from the kit's layout. "Model" is the Python model with
+parameters from block runs at the same corner. "sim" is a run of
+``signoff sim signoff/meridian_cal.toml`` on the circuits and logic of commit
+0ba34e2, which no later commit of this release changes. "CI" is the sign-off run of ``make check``, whose
+figures signoff writes to ``build/signoff/meridian_cal/spec/values.csv``.
+The blocks that this release left unchanged (the DCO, the bias and the
+drawn path) keep the figures of the second release's CI run (commit
+ed07f5d), which the README lists. Corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 14 10 12
+
+   * - Figure
+     - Value
+     - Limit
+     - Netlist
+     - Run
+   * - Target margin, 433.92 MHz, tt, ss_cold, ff_hot
+     - 109.5, 27.5, 203.0 kHz (codes 63, 73, 63)
+     - at least 0
+     - extracted
+     - sim calibrate
+   * - Search time from reset release, every corner
+     - 6.627 us
+     - at most 8.5 us
+     - extracted
+     - sim calibrate
+   * - Calibration-mode supply current, tt
+     - 1.627 mA (logic excluded)
+     - at most 3.4 mA
+     - extracted
+     - sim calibrate
+   * - Supply pushing at the final code, tt, ss_cold, ff_hot
+     - 0.657, 1.567, 0.472 MHz/V
+     - at most 5 MHz/V
+     - extracted
+     - sim calibrate
+   * - Offset delta in the last trial, tt, ss_cold, ff_hot
+     - +0.821, +0.317, -0.763 ns
+     - within 2.5 ns
+     - extracted
+     - sim calibrate
+   * - Model's final code against the transistors', 433.92 MHz, tt, ss_cold, ff_hot
+     - 63 and 63, 74 and 73, 63 and 63 (code_error 0, 1, 0)
+     - within 1 code
+     - model and extracted
+     - sim calibrate
+   * - Code shift under 50 mV ripple at 45, 135, 225 and 315 deg after REF's rising edge, tt
+     - 0, 0, 0, 0 codes (clean and rippled searches all end on code 63)
+     - at most 1
+     - extracted
+     - ``make ripple-phases``
+   * - Model residual, 99th percentile of 1,000 draws, 433.92 MHz, tt
+     - 467 kHz
+     - at most 500 kHz (stretch)
+     - model
+     - sim model
+   * - Pump current and integrating capacitance, tt, ss_cold, ff_hot
+     - 85.0, 80.4, 85.0 uA on 2.46, 2.87, 2.20 pF
+     -
+     - extracted
+     - sim calibrate
+   * - Time-to-voltage gain 2I/C, tt, ss_cold, ff_hot
+     - 0.0668, 0.0591, 0.0733 mV/ps
+     -
+     - extracted
+     - sim calibrate
+   * - Source against sink slope, tt, ss_cold, ff_hot
+     - +3.3, -5.3, +5.6%
+     -
+     - extracted
+     - sim calibrate
+   * - Zero-mismatch threshold, the model's offset, tt, ss_cold, ff_hot
+     - -7.8, -10.9, -10.9 ps
+     - within 112 ps
+     - extracted
+     - sim calibrate
+   * - Comparator noise, estimate from .noise over 1/(2 ns), tt, ss_cold, ff_hot
+     - 186, 177, 206 uV (about 2.8, 3.0, 2.8 ps)
+     -
+     - schematic replica of the input pair
+     - sim calibrate
+   * - HALF's weight against bit 0's, tt, ss_cold, ff_hot
+     - 0.275, 0.322, 0.227
+     - 0.5 intended
+     - schematic
+     - sim calibrate
+   * - Weight of bit 6 against bit 0's, tt, ss_cold, ff_hot
+     - 88.8, 77.9, 111.0
+     - 64 for an ideal array
+     - schematic
+     - sim calibrate
+   * - Logic bench, 320 targets from the model, both rounding directions
+     - 0 failures
+     - 0
+     - RTL in Icarus
+     - sim logic
+   * - Unknown outputs after reset, Icarus
+     - 0
+     - 0
+     - RTL in Icarus
+     - sim logic
+   * - Worst setup and hold slack, slow and fast corners, 5% derate
+     - 1.110 and 0.139 ns
+     - at least 0
+     - routed on sky130_fd_sc_hd
+     - sim flow
+   * - Violations after detailed routing
+     - 0
+     - 0
+     - routed on sky130_fd_sc_hd
+     - sim flow
+   * - Threshold over 30 mismatch samples, ss_cold and ff_hot
+     - -9.3 and -8.4 ps mean, 3-sigma bounds -36.0 to +17.4 and -35.1 to +18.2 ps
+     - within 112 ps; 90 ps at ff_hot
+     - extracted
+     - CI of the second release
+   * - DCO start-up to 90%, codes 0 and 127, ss_cold
+     - 60.4 and 70.4 ns
+     - at most 200 ns
+     - schematic
+     - CI of the second release
+   * - f(code 8) and f(code 119) of the selected band, tt, ss_cold, ff_hot
+     - 453.48 and 416.87, 460.82 and 417.87, 450.44 and 418.54 MHz
+     - at least 434.79, at most 433.05 MHz
+     - schematic
+     - CI of the second release
+   * - Dump buffer phase margin, every corner
+     - at least 88.9 deg
+     - at least 60 deg
+     - extracted
+     - CI of the second release
+
+Limitations
+-----------
+
+The search rounds poorly near the array's large steps. HALF lowers the
+frequency by 0.2 to 0.3 of bit 0's weight, not half, and the step between
+codes 63 and 64 is 580 kHz at tt, so at 433.92 MHz the final frequency lies
+about 450 kHz above the target, although the target lies between the final
+code's neighbours as the specification requires. A fine stage, or a HALF
+cell and low bits sized against their measured weights, would bring the
+residual down.
+
+The model's offset spread is the comparator's budget of 1.0 mV sigma, not a
+run, and its noise is an estimate from ``.noise`` of a replica of the input
+pair over an assumed integration time of 1 ns. The model takes its DCO
+weights from runs of the DCO alone at a 2 ps step, while the search runs at
+a 15 ps step, whose trapezoidal error makes the DCO about 61 kHz slower in
+the search. At ss_cold the model's search ends one code above the
+transistors' (74 against 73).
+
+The logic is simulated by Verilator inside ngspice, so the supply current
+excludes it. The routed logic gets no DRC or LVS of its own, because the
+flow's ``make lvs`` fails as installed.
+
+The search at tt costs about 29 CPU minutes run alone, over the budget of 20
+(README).
