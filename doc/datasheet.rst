@@ -247,6 +247,11 @@ ed07f5d), which the README lists. Corners are tt (1.8 V, 27 C), ss_cold
      - at most 500 kHz (stretch)
      - model
      - sim model
+   * - Smallest DCO step at a carry of the code, tt
+     - 428.5 kHz (code 1 to 2); 586.3 kHz at code 63 to 64
+     - at least 0
+     - model
+     - the parameters of sim model at tt
    * - Pump current and integrating capacitance, tt, ss_cold, ff_hot
      - 85.0, 80.4, 85.0 uA on 2.46, 2.87, 2.20 pF
      -

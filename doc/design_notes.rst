@@ -445,3 +445,18 @@ ff_hot whose ripple source, at 0 mV, kept its edges at 180 deg. Cause: at
 0 and 180 deg the ripple's edges fall on REF's edges, and ngspice met two
 breakpoints a rounding error apart. Fix: the sweep runs at 45, 135, 225 and
 315 deg, between REF's edges, and the ripple bench uses the worst of those.
+
+Planted array fault passed the band rows
+----------------------------------------
+
+The planted circuit fault draws bit 5 of the array at bit 4's size. It was
+first aimed at the band row at code 119, but the model's weights at tt put
+f(code 119) at 421.9 MHz with the fault, against 417.0 MHz without it, still
+11 MHz inside the row's 433.05 MHz. A search at tt with the fault (sim
+calibrate on a patched copy) ended on code 63 at 439.92 MHz with a target
+margin of 101.4 kHz, so no row of the search saw it either. Cause: the band
+rows leave 16 MHz of margin at each end, and the margin row asks only that
+the target lie between the final code's neighbours, which a gap in the
+array does not prevent. Fix: row array_monotonic holds the smallest step at
+each carry of the code, from the model's weights, above zero at every
+corner. With the fault the step from code 31 to 32 is -5392 kHz.

@@ -171,6 +171,17 @@ def residuals(params, target_hz, draws=DRAWS, seed=SEED):
     return result
 
 
+def carry_steps(params):
+    """Frequency step from code 2^n - 1 to 2^n for n = 1 to 6, Hz.
+
+    A binary search needs each to be positive: at a carry every lower bit
+    turns off and one higher bit turns on, so a bit weighing less than all
+    the bits below it makes the frequency rise with the code there.
+    """
+    return [frequency(params, (1 << bit) - 1) - frequency(params, 1 << bit)
+            for bit in range(1, BITS)]
+
+
 def percentile_99(values):
     values = np.abs(np.asarray(values, dtype=float))
     if values.size == 0 or not np.all(np.isfinite(values)):
@@ -207,6 +218,7 @@ def main(argv):
         bench.log(f"residual over {DRAWS} draws: mean {np.mean(values) / 1e3:.1f} kHz, "
                   f"largest {np.max(np.abs(values)) / 1e3:.1f} kHz")
         print(f"model_code = {code}")
+        print(f"carry_step_min_khz = {min(carry_steps(params)) / 1e3:.2f}")
         print(f"residual_p99_khz = {percentile_99(values) / 1e3:.2f}")
         written = bench.folder / "model_parameters.json"
         params.save(written, note=f"Written by python3 -m meridian_cal.model at {bench.corner}.")

@@ -170,3 +170,25 @@ def test_device_size_and_figures():
         blocks.last_figure("a = 1\n", "source_ua")
     with pytest.raises(measure.MeasureError):
         blocks.last_figure("source_ua = oops\n", "source_ua")
+
+
+def test_carry_steps_of_an_ideal_array_are_one_code():
+    params = uniform_params()
+    steps = model.carry_steps(params)
+    assert len(steps) == model.BITS - 1
+    # equal capacitance steps give STEP_HZ (f/TOP_HZ)^3 at frequency f
+    for bit, step in enumerate(steps, start=1):
+        local = STEP_HZ * (model.frequency(params, 1 << bit) / TOP_HZ) ** 3
+        assert step == pytest.approx(local, rel=0.01)
+
+
+def test_a_light_bit_makes_its_carry_step_negative():
+    params = uniform_params()
+    params.bit_inverse_square[5] *= 0.5
+    steps = model.carry_steps(params)
+    # code 32 now holds 16 codes of capacitance, 15 fewer than code 31
+    assert -16 * STEP_HZ < steps[4] < -13 * STEP_HZ
+    assert min(steps) == steps[4]
+    heavy = uniform_params()
+    heavy.bit_inverse_square[2] *= 1.5
+    assert model.carry_steps(heavy)[1] == pytest.approx(3 * STEP_HZ, rel=0.05)

@@ -70,11 +70,12 @@ path). A `make` target named in the table keeps its result in
 | delta in the last trial, tt, ss_cold, ff_hot | +0.821, +0.317, -0.763 ns | within 2.5 ns | extracted | sim calibrate |
 | Model's final code against the transistors', tt, ss_cold, ff_hot | 63 and 63, 74 and 73, 63 and 63 (code_error 0, 1, 0) | within 1 code | model, extracted | sim calibrate |
 | Model residual, 99th percentile of 1,000 draws, tt | 467 kHz | at most 500 kHz (stretch) | model | sim model |
+| Smallest DCO step at a carry of the code, tt | 428.5 kHz (code 1 to 2); the largest, 586.3 kHz, is at code 63 to 64 | at least 0 | model | `model.carry_steps` on the parameters of sim model at tt, `tests/cases/model_parameters_tt.json` |
 | Code shift under 50 mV ripple at 45, 135, 225, 315 deg, tt | 0, 0, 0, 0 | at most 1 | extracted | `make ripple-phases` |
 | Code shift under 50 mV ripple, tt, ss_cold, ff_hot | 0, 0, 0 | at most 1 | extracted | CI ed07f5d, before the launch flop |
 | Logic bench, 320 targets drawn from the model, and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | sim logic |
 | Worst setup and hold slack, slow and fast, 5% derate; route violations | 1.110 and 0.139 ns; 0 | at least 0; 0 | routed on sky130_fd_sc_hd | sim flow |
-| Planted DCO fault (bit 5 drawn at bit 4's size), tt | the model's weight of bit 5 falls from 44.25 to 21.45 times bit 0's, its residual rises from 467 to 5993 kHz; the search still ends on code 63 with the model (code_error 0), now at 439.92 MHz, and the target margin stays 101.4 kHz, so only the band row catches it | | model, extracted | sim model and sim calibrate on a copy with `tests/faults/dco_bit5_at_bit4_size.patch` |
+| Planted DCO fault (bit 5 drawn at bit 4's size), tt | the model's weight of bit 5 falls from 44.25 to 21.45 times bit 0's, its residual rises from 467 to 5993 kHz; the search still ends on code 63 with the model (code_error 0), now at 439.92 MHz, and the target margin stays 101.4 kHz. Row array_monotonic catches it: the model's step from code 31 to 32 is -5392 kHz, against +538.9 kHz without the fault | | model, extracted | sim model and sim calibrate on a copy with `tests/faults/dco_bit5_at_bit4_size.patch` |
 | Threshold over 30 mismatch samples, ss_cold and ff_hot | 3-sigma bounds -36.0 to +17.4 and -35.1 to +18.2 ps | within 112 ps; 90 ps at ff_hot | extracted | CI ed07f5d |
 | Zero-mismatch threshold of the drawn path, tt, ss_cold, ff_hot | -7.8, -10.9, -10.9 ps | within 112 ps | extracted | CI ed07f5d, `signoff/tvc.toml` |
 | Magic DRC and netgen LVS of pd, cp and comp | clean | clean | drawn | CI ed07f5d, `signoff/tvc.toml` |
@@ -146,8 +147,9 @@ layout fault that LVS must catch).
 
 Four faults are planted, each a patch in `tests/faults/` that signoff applies
 to a copy: the DCO's tail drawn with three units (row dco_startup), bit 5 of
-the array drawn at bit 4's size (row band_low_margin; it also moves the
-model's weight of bit 5 and its residual), the SAR's keep and clear swapped
+the array drawn at bit 4's size (row array_monotonic, on the model's step at
+each carry of the code; it also moves the model's weight of bit 5 and its
+residual), the SAR's keep and clear swapped
 (row logic_bench), and a missing via in the pump's layout (LVS of
 `signoff/tvc.toml`). The pending list holds no item.
 
