@@ -189,14 +189,11 @@ Every figure names the run that made it and the netlist that it simulated.
 "Extracted" means that pd, cp and comp ran from the netlist that Magic
 extracts from their layout and every other block from its schematic, with
 kit cells extracted from the kit's layout. "Model" is the Python model with
-parameters from block runs at the same corner. "sim" is a run of
-``signoff sim signoff/meridian_cal.toml`` on the circuits and logic of commit
-0ba34e2, which no later commit of this release changes. "CI" is the sign-off run of ``make check``, whose
-figures signoff writes to ``build/signoff/meridian_cal/spec/values.csv``.
-The blocks that this release left unchanged (the DCO, the bias and the
-drawn path) keep the figures of the second release's CI run (commit
-ed07f5d), which the README lists. Corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
+parameters from block runs at the same corner. "CI" is the sign-off run of
+``make check`` on a clean clone of commit 50d6cc5, whose figures signoff
+writes to ``build/signoff/meridian_cal/spec/values.csv`` and which ended
+SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and
+ff_hot (1.98 V, 85 C).
 
 .. list-table::
    :header-rows: 1
@@ -211,122 +208,127 @@ ed07f5d), which the README lists. Corners are tt (1.8 V, 27 C), ss_cold
      - 109.5, 27.5, 203.0 kHz (codes 63, 73, 63)
      - at least 0
      - extracted
-     - sim calibrate
+     - CI, calibrate
    * - Search time from reset release, every corner
      - 6.627 us
      - at most 8.5 us
      - extracted
-     - sim calibrate
+     - CI, calibrate
    * - Calibration-mode supply current, tt
      - 1.627 mA (logic excluded)
      - at most 3.4 mA
      - extracted
-     - sim calibrate
+     - CI, calibrate
    * - Supply pushing at the final code, tt, ss_cold, ff_hot
      - 0.657, 1.567, 0.472 MHz/V
      - at most 5 MHz/V
      - extracted
-     - sim calibrate
+     - CI, calibrate
    * - Offset delta in the last trial, tt, ss_cold, ff_hot
      - +0.821, +0.317, -0.763 ns
      - within 2.5 ns
      - extracted
-     - sim calibrate
+     - CI, calibrate
    * - Model's final code against the transistors', 433.92 MHz, tt, ss_cold, ff_hot
-     - 63 and 63, 74 and 73, 63 and 63 (code_error 0, 1, 0)
+     - 63 and 63, 74 and 73, 63 and 63 (code_error 0, 1, 0); at tt, 433.05 and 434.79 MHz, 66 and 66, 61 and 61
      - within 1 code
      - model and extracted
-     - sim calibrate
+     - CI, calibrate
+   * - Code shift under 50 mV ripple at 45 deg after REF's rising edge, tt, ss_cold, ff_hot
+     - 0, 0, 0
+     - at most 1
+     - extracted
+     - CI, ripple
    * - Code shift under 50 mV ripple at 45, 135, 225 and 315 deg after REF's rising edge, tt
      - 0, 0, 0, 0 codes (clean and rippled searches all end on code 63)
      - at most 1
      - extracted
      - ``make ripple-phases``
-   * - Model residual, 99th percentile of 1,000 draws, 433.92 MHz, tt
-     - 467 kHz
+   * - Model residual, 99th percentile of 1,000 draws, 433.92 MHz, tt, ss_cold, ff_hot
+     - 466.6, 377.8, 47.4 kHz
      - at most 500 kHz (stretch)
      - model
-     - sim model
-   * - Smallest DCO step at a carry of the code, tt
-     - 428.5 kHz (code 1 to 2); 586.3 kHz at code 63 to 64
+     - CI, model
+   * - Smallest DCO step at a carry of the code, tt, ss_cold, ff_hot
+     - 428.5, 501.1, 368.5 kHz
      - at least 0
      - model
-     - the parameters of sim model at tt
+     - CI, model
    * - Pump current and integrating capacitance, tt, ss_cold, ff_hot
      - 85.0, 80.4, 85.0 uA on 2.46, 2.87, 2.20 pF
      -
      - extracted
-     - sim calibrate
+     - CI, calibrate
    * - Time-to-voltage gain 2I/C, tt, ss_cold, ff_hot
      - 0.0668, 0.0591, 0.0733 mV/ps
      -
      - extracted
-     - sim calibrate
+     - CI, calibrate
    * - Source against sink slope, tt, ss_cold, ff_hot
      - +3.3, -5.3, +5.6%
      -
      - extracted
-     - sim calibrate
+     - CI, calibrate
    * - Zero-mismatch threshold, the model's offset, tt, ss_cold, ff_hot
      - -7.8, -10.9, -10.9 ps
      - within 112 ps
      - extracted
-     - sim calibrate
+     - CI, calibrate
    * - Comparator noise, estimate from .noise over 1/(2 ns), tt, ss_cold, ff_hot
      - 186, 177, 206 uV (about 2.8, 3.0, 2.8 ps)
      -
      - schematic replica of the input pair
-     - sim calibrate
+     - CI, calibrate
    * - HALF's weight against bit 0's, tt, ss_cold, ff_hot
      - 0.275, 0.322, 0.227
      - 0.5 intended
      - schematic
-     - sim calibrate
+     - CI, calibrate
    * - Weight of bit 6 against bit 0's, tt, ss_cold, ff_hot
      - 88.8, 77.9, 111.0
      - 64 for an ideal array
      - schematic
-     - sim calibrate
+     - CI, calibrate
    * - Logic bench, 320 targets from the model, both rounding directions
      - 0 failures
      - 0
      - RTL in Icarus
-     - sim logic
+     - CI, logic
    * - Unknown outputs after reset, Icarus
      - 0
      - 0
      - RTL in Icarus
-     - sim logic
+     - CI, logic
    * - Worst setup and hold slack, slow and fast corners, 5% derate
      - 1.110 and 0.139 ns
      - at least 0
      - routed on sky130_fd_sc_hd
-     - sim flow
+     - CI, flow
    * - Violations after detailed routing
      - 0
      - 0
      - routed on sky130_fd_sc_hd
-     - sim flow
+     - CI, flow
    * - Threshold over 30 mismatch samples, ss_cold and ff_hot
      - -9.3 and -8.4 ps mean, 3-sigma bounds -36.0 to +17.4 and -35.1 to +18.2 ps
      - within 112 ps; 90 ps at ff_hot
      - extracted
-     - CI of the second release
+     - CI
    * - DCO start-up to 90%, codes 0 and 127, ss_cold
      - 60.4 and 70.4 ns
      - at most 200 ns
      - schematic
-     - CI of the second release
+     - CI
    * - f(code 8) and f(code 119) of the selected band, tt, ss_cold, ff_hot
      - 453.48 and 416.87, 460.82 and 417.87, 450.44 and 418.54 MHz
      - at least 434.79, at most 433.05 MHz
      - schematic
-     - CI of the second release
+     - CI
    * - Dump buffer phase margin, every corner
      - at least 88.9 deg
      - at least 60 deg
      - extracted
-     - CI of the second release
+     - CI
 
 Limitations
 -----------

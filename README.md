@@ -53,40 +53,42 @@ table here is the summary. "Extracted" means that pd, cp and comp ran from
 the netlist that Magic extracts from their layout (capacitance only) and the
 other blocks from their schematics; kit cells are extracted from the kit's
 layout. "Model" is the Python model with parameters from block runs at the
-same corner. "sim" is a run of `signoff sim signoff/meridian_cal.toml` on the
-circuits and logic of commit 0ba34e2, which no later commit changes. "CI
-ed07f5d" is the sign-off run of the second release, whose figures stand for
-the blocks that this release left unchanged (the DCO, the bias and the drawn
-path). A `make` target named in the table keeps its result in
-`doc/records/`.
+same corner. "CI" is the sign-off run of `make check` by `.ci/run` on a clean
+clone of commit 50d6cc5 with an empty HOME, whose figures signoff writes to
+`build/signoff/meridian_cal/spec/values.csv`; it ended SIGNOFF PASS on both
+configurations. "sim" is a run of `signoff sim signoff/meridian_cal.toml` on
+the circuits and logic of commit 0ba34e2, which no later commit changes. A
+`make` target named in the table keeps its result in `doc/records/`.
 
 | Figure | Value | Limit | Netlist | Run |
 |---|---|---|---|---|
-| Target margin at 433.92 MHz, tt, ss_cold, ff_hot | 109.5, 27.5, 203.0 kHz (codes 63, 73, 63) | at least 0 | extracted | sim calibrate |
-| Target margin at tt, 433.05 and 434.79 MHz | 39.6 and 184.5 kHz (codes 66 and 61) | at least 0 | extracted | CI ed07f5d, before the launch flop |
-| Search time from reset release, every corner | 6.627 us | at most 8.5 us | extracted | sim calibrate |
-| Calibration-mode supply current, tt | 1.627 mA | at most 3.4 mA | extracted | sim calibrate |
-| Supply pushing at the final code, tt, ss_cold, ff_hot | 0.657, 1.567, 0.472 MHz/V | at most 5 MHz/V (stretch) | extracted | sim calibrate |
-| delta in the last trial, tt, ss_cold, ff_hot | +0.821, +0.317, -0.763 ns | within 2.5 ns | extracted | sim calibrate |
-| Model's final code against the transistors', tt, ss_cold, ff_hot | 63 and 63, 74 and 73, 63 and 63 (code_error 0, 1, 0) | within 1 code | model, extracted | sim calibrate |
-| Model residual, 99th percentile of 1,000 draws, tt | 467 kHz | at most 500 kHz (stretch) | model | sim model |
-| Smallest DCO step at a carry of the code, tt | 428.5 kHz (code 1 to 2); the largest, 586.3 kHz, is at code 63 to 64 | at least 0 | model | `model.carry_steps` on the parameters of sim model at tt, `tests/cases/model_parameters_tt.json` |
-| Code shift under 50 mV ripple at 45, 135, 225, 315 deg, tt | 0, 0, 0, 0 | at most 1 | extracted | `make ripple-phases` |
-| Code shift under 50 mV ripple, tt, ss_cold, ff_hot | 0, 0, 0 | at most 1 | extracted | CI ed07f5d, before the launch flop |
-| Logic bench, 320 targets drawn from the model, and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | sim logic |
-| Worst setup and hold slack, slow and fast, 5% derate; route violations | 1.110 and 0.139 ns; 0 | at least 0; 0 | routed on sky130_fd_sc_hd | sim flow |
+| Target margin at 433.92 MHz, tt, ss_cold, ff_hot | 109.5, 27.5, 203.0 kHz (codes 63, 73, 63) | at least 0 | extracted | CI, calibrate |
+| Target margin at tt, 433.05 and 434.79 MHz | 39.6 and 184.5 kHz (codes 66 and 61) | at least 0 | extracted | CI, calibrate |
+| Search time from reset release, every corner | 6.627 us | at most 8.5 us | extracted | CI, calibrate |
+| Calibration-mode supply current, tt | 1.627 mA | at most 3.4 mA | extracted | CI, calibrate |
+| Supply pushing at the final code, tt, ss_cold, ff_hot | 0.657, 1.567, 0.472 MHz/V | at most 5 MHz/V (stretch) | extracted | CI, calibrate |
+| delta in the last trial, tt, ss_cold, ff_hot | +0.821, +0.317, -0.763 ns | within 2.5 ns | extracted | CI, calibrate |
+| Model's final code against the transistors', 433.92 MHz, tt, ss_cold, ff_hot | 63 and 63, 74 and 73, 63 and 63 (code_error 0, 1, 0) | within 1 code | model, extracted | CI, calibrate |
+| Model's final code against the transistors', tt, 433.05 and 434.79 MHz | 66 and 66, 61 and 61 | | model, extracted | CI, calibrate |
+| Model residual, 99th percentile of 1,000 draws, 433.92 MHz, tt, ss_cold, ff_hot | 466.6, 377.8, 47.4 kHz | at most 500 kHz (stretch) | model | CI, model |
+| Smallest DCO step at a carry of the code, tt, ss_cold, ff_hot | 428.5, 501.1, 368.5 kHz | at least 0 | model | CI, model |
+| Code shift under 50 mV ripple at 45 deg, tt, ss_cold, ff_hot | 0, 0, 0 | at most 1 | extracted | CI, ripple |
+| Code shift under 50 mV ripple at 45, 135, 225, 315 deg, tt | 0, 0, 0, 0 (every search ends on code 63) | at most 1 | extracted | `make ripple-phases` |
+| Logic bench, 320 targets drawn from the model, and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | CI, logic |
+| Worst setup and hold slack, slow and fast, 5% derate; route violations | 1.110 and 0.139 ns; 0 | at least 0; 0 | routed on sky130_fd_sc_hd | CI, flow |
 | Planted DCO fault (bit 5 drawn at bit 4's size), tt | the model's weight of bit 5 falls from 44.25 to 21.45 times bit 0's, its residual rises from 467 to 5993 kHz; the search still ends on code 63 with the model (code_error 0), now at 439.92 MHz, and the target margin stays 101.4 kHz. Row array_monotonic catches it: the model's step from code 31 to 32 is -5392 kHz, against +538.9 kHz without the fault | | model, extracted | sim model and sim calibrate on a copy with `tests/faults/dco_bit5_at_bit4_size.patch` |
-| Threshold over 30 mismatch samples, ss_cold and ff_hot | 3-sigma bounds -36.0 to +17.4 and -35.1 to +18.2 ps | within 112 ps; 90 ps at ff_hot | extracted | CI ed07f5d |
-| Zero-mismatch threshold of the drawn path, tt, ss_cold, ff_hot | -7.8, -10.9, -10.9 ps | within 112 ps | extracted | CI ed07f5d, `signoff/tvc.toml` |
-| Magic DRC and netgen LVS of pd, cp and comp | clean | clean | drawn | CI ed07f5d, `signoff/tvc.toml` |
-| Comparator offset sigma, memory, decision time | 0.50 to 0.58 mV, at most 0.01 mV, at most 12.2 ns | 1.0 mV, 0.1 mV, 20 ns | extracted | CI ed07f5d |
-| f(code 8) and f(code 119) of the selected band, tt, ss_cold, ff_hot | at least 450.44 and at most 418.54 MHz | 434.79 and 433.05 MHz | schematic | CI ed07f5d |
-| DCO start-up to 90%, codes 0 and 127, ss_cold | 60.4 and 70.4 ns | at most 200 ns | schematic | CI ed07f5d |
-| Dump buffer phase margin | at least 88.9 deg | at least 60 deg | extracted | CI ed07f5d |
+| Threshold over 30 mismatch samples, ss_cold and ff_hot | 3-sigma bounds -36.0 to +17.4 and -35.1 to +18.2 ps | within 112 ps; 90 ps at ff_hot | extracted | CI, threshold |
+| Zero-mismatch threshold of the drawn path, tt, ss_cold, ff_hot | -7.8, -10.9, -10.9 ps | within 112 ps | extracted | CI, `signoff/tvc.toml` |
+| Magic DRC and netgen LVS of pd, cp and comp | clean | clean | drawn | CI, `signoff/tvc.toml` |
+| Comparator offset sigma, memory, decision time | 0.50 to 0.58 mV, at most 0.01 mV, at most 12.2 ns | 1.0 mV, 0.1 mV, 20 ns | extracted | CI, comp_offset |
+| f(code 8) and f(code 119) of the selected band, tt, ss_cold, ff_hot | at least 450.44 and at most 418.54 MHz | 434.79 and 433.05 MHz | schematic | CI, band |
+| DCO start-up to 90%, codes 0 and 127, ss_cold | 60.4 and 70.4 ns | at most 200 ns | schematic | CI, startup |
+| Dump buffer phase margin | at least 88.9 deg | at least 60 deg | extracted | CI, stability |
+| Planted faults | all four caught: dco_startup, array_monotonic, logic_bench, and LVS for the layout fault | caught | | CI, faults |
 | Code step at tt, mean, smallest, largest | 330.2, 178.0, 584.0 kHz | | schematic (DCO alone) | `make sweep` of the first release |
 | Transistors in the search | 247 in the schematics | | schematic | `python3 -m meridian_cal.netlist` |
-| CPU minutes of one search at tt | 28.9 alone (second release); 30 to 32 with eight other searches | budget 20 (missed) | extracted | `make review-cpu`; sim calibrate |
-| Wall time of the whole CI | 61.5 minutes (3691 s) for the second release, before this release added the model's block runs, the logic benches and the flow | budget 90, limit 120 | | the landing run of `.ci/run` on commit bb61a9a |
+| CPU minutes of one search | 28.9 at tt alone (second release); 34.1 to 35.6 in CI | budget 20 alone (missed) | extracted | `make review-cpu`; CI, calibrate and ripple |
+| Wall time of the whole CI on 8 cores | 102.2 minutes (6132 s); a model run at tt shared the cores for its first 20 minutes | budget 90 (missed), limit 120 | | CI |
 
 The review runs of the second release (`make review-threshold`,
 `review-saturation`, `review-sign`, `review-duty`, `review-solver`,
@@ -95,7 +97,9 @@ the same drawn path and DCO, and their records are in `doc/records/`.
 
 Not met: one search costs more than its budget of 20 CPU minutes, because
 device bypass, which made it cheaper, put the threshold bench up to 113 ps
-off its settled figure. The model found why the searches end a code higher
+off its settled figure, and CI took 102.2 minutes against its budget of 90.
+Eleven searches, each with the model's block runs of its calibrate run
+beside it, fill the eight cores for the first 55 minutes. The model found why the searches end a code higher
 in frequency than the nearest code at some targets: HALF lowers the
 frequency by only 0.2 to 0.3 of bit 0's weight, and the array's step at the
 63/64 boundary is 580 kHz (design notes, "HALF adds a fifth of a code"). The
