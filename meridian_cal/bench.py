@@ -111,13 +111,16 @@ class Bench:
         return measure.frequency(data["time"], data["vd"], start=run / 2)
 
     def choose_band(self):
-        """Band whose code-64 frequency lies nearest the centre target."""
+        """Band whose code-64 frequency lies nearest the centre target.
+
+        The chosen band's code-64 frequency is kept in band_code_hz.
+        """
         def band_frequency(band):
             f = self.dco_frequency(BAND_CODE, half=False, band=band, run=BAND_RUN_S)
             self.log(f"band {band} code {BAND_CODE} at {f / 1e6:.3f} MHz")
             return f
 
-        band, _ = nearest_band(band_frequency, BAND_CENTRE_MHZ * 1e6)
+        band, self.band_code_hz = nearest_band(band_frequency, BAND_CENTRE_MHZ * 1e6)
         self.log(f"band {band} chosen")
         return band
 
@@ -202,7 +205,7 @@ def calibrate(bench):
 
     # Run the model's block runs beside the search, in their own folders
     with ThreadPoolExecutor(max_workers=1) as pool:
-        parameters = pool.submit(blocks.measure_parameters, bench, band)
+        parameters = pool.submit(blocks.measure_parameters, bench, band, bench.band_code_hz)
         result = bench.search(band)
         params = parameters.result()
     code = result["code"]

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from meridian_cal import measure, model
-from meridian_cal.bench import BAND_RUN_S, PUSHING_STEP_V
+from meridian_cal.bench import BAND_CODE, BAND_RUN_S, PUSHING_STEP_V
 
 TARGET_MHZ = 433.92
 PUSHING_CODE = 64
@@ -96,12 +96,18 @@ def dco_values(f):
             "pushing_hz_per_v": measure.pushing(f[-2], f[-1], 2 * PUSHING_STEP_V)}
 
 
-def measure_parameters(bench, band):
-    """All block runs of one corner, two ngspice processes at a time."""
+def measure_parameters(bench, band, band_code_hz):
+    """All block runs of one corner, two ngspice processes at a time.
+
+    band_code_hz is the band choice's run of code 64, which is also the
+    model's run of bit 6 alone, so it is not run again.
+    """
     bench.log("model: block runs for the threshold, the pump, the noise and the DCO weights")
 
     def dco_run(case):
         code, half, supply = case
+        if (code, half, supply) == (BAND_CODE, False, 0.0):
+            return band_code_hz
         return bench.dco_frequency(code, half=half, band=band, supply_offset=supply,
                                    run=BAND_RUN_S)
 

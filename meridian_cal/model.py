@@ -209,7 +209,7 @@ def main(argv):
     try:
         bench = Bench(search=False)
         band = bench.choose_band()
-        params = blocks.measure_parameters(bench, band)
+        params = blocks.measure_parameters(bench, band, bench.band_code_hz)
         blocks.report(params)
         target = blocks.TARGET_MHZ * 1e6
         code = search(params, target)

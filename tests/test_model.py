@@ -192,3 +192,10 @@ def test_a_light_bit_makes_its_carry_step_negative():
     heavy = uniform_params()
     heavy.bit_inverse_square[2] *= 1.5
     assert model.carry_steps(heavy)[1] == pytest.approx(3 * STEP_HZ, rel=0.05)
+
+
+def test_the_band_run_is_one_of_the_model_runs():
+    from meridian_cal.bench import BAND_CODE
+    cases = blocks.dco_cases()
+    assert cases.count((BAND_CODE, False, 0.0)) == 1
+    assert len(cases) == len(set(cases)) == model.BITS + 4
