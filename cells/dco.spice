@@ -37,89 +37,27 @@ CWP TANKP VSS 20f
 CWN TANKN VSS 20f
 
 * Binary array
-* Switch width scales with the bit weight, so the off-state plate load stays a fixed fraction of the MIM and the step stays uniform.
-* The plate resistors hold the floating plates at VSS.
-* Every plate carries an estimated bottom-plate parasitic of 2% of its MIM.
-* C0, LSB, 10.2 fF differential
-XC0P TANKP P0P sky130_fd_pr__cap_mim_m3_1 w=3.11 l=3.11
-XC0N TANKN P0N sky130_fd_pr__cap_mim_m3_1 w=3.11 l=3.11
-XS0 P0P C0 P0N VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XR0P P0P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XR0N P0N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-CB0P P0P VSS 0.42f
-CB0N P0N VSS 0.42f
-* C1
-XC1P TANKP P1P sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XC1N TANKN P1N sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XS1 P1P C1 P1N VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR1P P1P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XR1N P1N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-CB1P P1P VSS 0.85f
-CB1N P1N VSS 0.85f
-* C2
-XC2P TANKP P2P sky130_fd_pr__cap_mim_m3_1 w=6.36 l=6.36
-XC2N TANKN P2N sky130_fd_pr__cap_mim_m3_1 w=6.36 l=6.36
-XS2 P2P C2 P2N VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2P P2P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XR2N P2N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-CB2P P2P VSS 1.7f
-CB2N P2N VSS 1.7f
-* C3
-XC3P TANKP P3P sky130_fd_pr__cap_mim_m3_1 w=9.06 l=9.06
-XC3N TANKN P3N sky130_fd_pr__cap_mim_m3_1 w=9.06 l=9.06
-XS3 P3P C3 P3N VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR3P P3P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XR3N P3N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-CB3P P3P VSS 3.4f
-CB3N P3N VSS 3.4f
-* C4
-XC4P TANKP P4P sky130_fd_pr__cap_mim_m3_1 w=12.87 l=12.87
-XC4N TANKN P4N sky130_fd_pr__cap_mim_m3_1 w=12.87 l=12.87
-XS4 P4P C4 P4N VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XR4P P4P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XR4N P4N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-CB4P P4P VSS 6.8f
-CB4N P4N VSS 6.8f
-* C5
-XC5P TANKP P5P sky130_fd_pr__cap_mim_m3_1 w=18.27 l=18.27
-XC5N TANKN P5N sky130_fd_pr__cap_mim_m3_1 w=18.27 l=18.27
-XS5 P5P C5 P5N VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XR5P P5P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XR5N P5N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-CB5P P5P VSS 13.6f
-CB5N P5N VSS 13.6f
-* C6, MSB
-XC6P TANKP P6P sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
-XC6N TANKN P6N sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
-XS6 P6P C6 P6N VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XR6P P6P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XR6N P6N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-CB6P P6P VSS 27f
-CB6N P6N VSS 27f
-* HALF, 5.1 fF differential
-XCHP TANKP PHP sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XCHN TANKN PHN sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-* minimum width, slightly above the half-LSB scaling
-XSH PHP HALF PHN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRHP PHP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XRHN PHN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-CBHP PHP VSS 0.21f
-CBHN PHN VSS 0.21f
+* Bit k is 2^k unit MIM pairs on a switch and plate bias devices 2^k units
+* wide, so the weights stay binary at every corner of the MIM's edge term.
+XA6 TANKP TANKN C6 VDD VSS dco_bit6
+XA5 TANKP TANKN C5 VDD VSS dco_bit5
+XA4 TANKP TANKN C4 VDD VSS dco_bit4
+XA3 TANKP TANKN C3 VDD VSS dco_bit3
+XA2 TANKP TANKN C2 VDD VSS dco_bit2
+XA1 TANKP TANKN C1 VDD VSS dco_bit1
+XA0 TANKP TANKN C0 VDD VSS dco_bit0
+XAH TANKP TANKN HALF VDD VSS dco_half
 
 * Band capacitors
-* B0 about 24 MHz, B1 about 48 MHz
+* B0 about 24 MHz, B1 about 48 MHz, on the array's switch and plate bias
 XB0P TANKP Q0P sky130_fd_pr__cap_mim_m3_1 w=27.05 l=27.05
 XB0N TANKN Q0N sky130_fd_pr__cap_mim_m3_1 w=27.05 l=27.05
-XSB0 Q0P B0 Q0N VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
-XRB0P Q0P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XRB0N Q0N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XSB0 Q0P Q0N B0 VDD VSS dco_switch units=72
 CBB0P Q0P VSS 30f
 CBB0N Q0N VSS 30f
 XB1P TANKP Q1P sky130_fd_pr__cap_mim_m3_1 w=38.32 l=38.32
 XB1N TANKN Q1N sky130_fd_pr__cap_mim_m3_1 w=38.32 l=38.32
-XSB1 Q1P B1 Q1N VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
-XRB1P Q1P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XRB1N Q1N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XSB1 Q1P Q1N B1 VDD VSS dco_switch units=144
 CBB1P Q1P VSS 59f
 CBB1N Q1N VSS 59f
 
@@ -142,3 +80,123 @@ CWB2 BOUT VSS 2f
 CWCK CK VSS 5f
 
 .ends dco
+
+
+* Switch and plate bias of an array bit, in units of bit 0
+* The plates are biased through NMOS devices with their gates on VDD, and a
+* resistor, to the bit's complement. An off bit's plates sit near VDD - Vt
+* behind devices in weak inversion, an impedance far above the unit MIM's
+* 17 k at 434 MHz with about 0.3 fF of their own, and the resistor's body
+* sits behind them. An on bit's plates are pulled to VSS through the resistor,
+* which keeps the on bits from loading the tank's common mode. A poly resistor
+* on the plates themselves, high enough to stand off a unit MIM, would bring
+* more body capacitance than the whole off cell.
+* The devices are single-finger, because the kit's bins are chosen by the
+* whole width and evaluated at the finger's.
+.subckt dco_switch PP PN C VDD VSS units=1
+XS PP C PN VSS sky130_fd_pr__nfet_01v8 w={0.5*units} l=0.15 ad={0.145*units} as={0.145*units} pd={1.58*units} ps={1.58*units}
+XI C VSS VSS VDD VDD CB sky130_fd_sc_hd__inv_1
+XR CB CBR VSS sky130_fd_pr__res_high_po w={0.35*units} l=95 $ about 100 k a unit
+XBP PP VDD CBR VSS sky130_fd_pr__nfet_01v8 w={0.42*units} l=0.15 ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units}
+XBN PN VDD CBR VSS sky130_fd_pr__nfet_01v8 w={0.42*units} l=0.15 ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units}
+.ends dco_switch
+
+* Array bit 0
+.subckt dco_bit0 TP TN C VDD VSS
+XCP TP PP VSS dco_mim1
+XCN TN PN VSS dco_mim1
+XSW PP PN C VDD VSS dco_switch units=1
+.ends dco_bit0
+
+* Array bit 1
+.subckt dco_bit1 TP TN C VDD VSS
+XCP TP PP VSS dco_mim2
+XCN TN PN VSS dco_mim2
+XSW PP PN C VDD VSS dco_switch units=2
+.ends dco_bit1
+
+* Array bit 2
+.subckt dco_bit2 TP TN C VDD VSS
+XCP TP PP VSS dco_mim4
+XCN TN PN VSS dco_mim4
+XSW PP PN C VDD VSS dco_switch units=4
+.ends dco_bit2
+
+* Array bit 3
+.subckt dco_bit3 TP TN C VDD VSS
+XCP TP PP VSS dco_mim8
+XCN TN PN VSS dco_mim8
+XSW PP PN C VDD VSS dco_switch units=8
+.ends dco_bit3
+
+* Array bit 4
+.subckt dco_bit4 TP TN C VDD VSS
+XCP TP PP VSS dco_mim16
+XCN TN PN VSS dco_mim16
+XSW PP PN C VDD VSS dco_switch units=16
+.ends dco_bit4
+
+* Array bit 5
+.subckt dco_bit5 TP TN C VDD VSS
+XCP TP PP VSS dco_mim32
+XCN TN PN VSS dco_mim32
+XSW PP PN C VDD VSS dco_switch units=32
+.ends dco_bit5
+
+* Array bit 6
+.subckt dco_bit6 TP TN C VDD VSS
+XCP TP PP VSS dco_mim64
+XCN TN PN VSS dco_mim64
+XSW PP PN C VDD VSS dco_switch units=64
+.ends dco_bit6
+
+* Half-LSB cell
+* Its switch and bias devices are bit 0's, so its MIM is sized for half of
+* bit 0's switched capacitance with the same off capacitance.
+.subckt dco_half TP TN C VDD VSS
+XCP TP PP VSS dco_mim_half
+XCN TN PN VSS dco_mim_half
+XSW PP PN C VDD VSS dco_switch units=1
+.ends dco_half
+
+* Unit MIM with its estimated bottom-plate parasitic, 2% of the MIM
+.subckt dco_mim1 T P VSS
+XC T P sky130_fd_pr__cap_mim_m3_1 w=3.11 l=3.11
+CB P VSS 0.42f
+.ends dco_mim1
+
+.subckt dco_mim2 T P VSS
+XA T P VSS dco_mim1
+XB T P VSS dco_mim1
+.ends dco_mim2
+
+.subckt dco_mim4 T P VSS
+XA T P VSS dco_mim2
+XB T P VSS dco_mim2
+.ends dco_mim4
+
+.subckt dco_mim8 T P VSS
+XA T P VSS dco_mim4
+XB T P VSS dco_mim4
+.ends dco_mim8
+
+.subckt dco_mim16 T P VSS
+XA T P VSS dco_mim8
+XB T P VSS dco_mim8
+.ends dco_mim16
+
+.subckt dco_mim32 T P VSS
+XA T P VSS dco_mim16
+XB T P VSS dco_mim16
+.ends dco_mim32
+
+.subckt dco_mim64 T P VSS
+XA T P VSS dco_mim32
+XB T P VSS dco_mim32
+.ends dco_mim64
+
+* MIM of the half-LSB cell
+.subckt dco_mim_half T P VSS
+XC T P sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+CB P VSS 0.22f
+.ends dco_mim_half
