@@ -8,7 +8,7 @@ PYTHON    ?= python3
 
 .PHONY: all deps logic gds layout-plot test check signoff calibrate sweep review review-threshold \
         review-saturation review-sign review-duty review-solver review-split review-rounding review-cpu \
-        crossings ripple-phases review-phases model flow logic-bench plots clean
+        crossings ripple-phases review-phases model model-parameters flow logic-bench plots clean
 
 all: logic
 
@@ -39,7 +39,7 @@ test: deps
 # Layouts of the drawn blocks
 gds: $(BUILD)/gds/pd.gds $(BUILD)/gds/cp.gds $(BUILD)/gds/comp.gds
 
-$(BUILD)/gds/%.gds: layout/tvc.py
+$(BUILD)/gds/%.gds: layout/tvc.py | deps
 	$(PYTHON) layout/tvc.py $*
 
 # Picture of the drawn path, committed as doc/plots/tvc_layout.png
@@ -56,12 +56,22 @@ signoff: logic gds
 check: test signoff
 
 # One calibration at typical: final code, its frequency, search time
-calibrate: deps logic
+calibrate: deps logic gds
 	signoff sim $(CONFIG) calibrate --corner tt --at target_mhz=433.92
 
 # Model of errors and noise at typical: block runs, then 1,000 draws
-model: deps
+model: deps logic gds
 	signoff sim $(CONFIG) model --corner tt
+
+# Model parameters of every corner, written into tests/cases
+CORNERS := tt ss_cold ff_hot
+model-parameters: deps logic gds
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out $(BUILD)/signoff/model_$$corner || exit 1; \
+	    $(PYTHON) -m meridian_cal.model case $$corner \
+	        $(BUILD)/signoff/model_$$corner/spec/model/$$corner/model_parameters.json \
+	        tests/cases/model_parameters_$$corner.json || exit 1; \
+	done
 
 # Logic bench and reset test in Icarus
 logic-bench: deps

@@ -1,6 +1,7 @@
 * meridian-cal top level
 
 .subckt meridian_cal VDD VSS RST_N REF IBIAS B1 B0 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF DONE TANKP TANKN
++ warp=1
 
 * Enable from reset
 XEN1 RST_N VSS VSS VDD VDD EN_B sky130_fd_sc_hd__inv_1
@@ -9,7 +10,7 @@ XEN2 EN_B VSS VSS VDD VDD EN sky130_fd_sc_hd__inv_1
 * Analog blocks
 XBIAS VDD VSS EN IBIAS VBN VBNC VBP VBPC VR bias
 XDCO VDD VSS EN VBN TANKP TANKN CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF B1 B0 CK dco
-XCOIL TANKP TANKN coil
+XCOIL TANKP TANKN coil warp={warp}
 XDIV4 VDD VSS CK HOLD PCLK div4
 * DIV is retimed on the falling prescaler edge. The first rising edge comes
 * one to two DCO periods after HOLD falls, so the falling edge half a

@@ -7,6 +7,8 @@ Run by signoff as a command bench, once per corner and target:
     python3 -m meridian_cal.bench search    (settings ripple_mv and phase_deg)
 """
 
+import dataclasses
+import math
 import os
 import subprocess
 import sys
@@ -26,9 +28,13 @@ RIPPLE_V = 0.05
 # (doc/records/review_phases.txt), so the worst is the first of them.
 RIPPLE_PHASE_DEG = 45
 REF_FIRST_FALL_S = 10e-9
+# Every DCO run settles over its first half and is measured over its second
 DCO_RUN_S = 260e-9
-BAND_RUN_S = 160e-9
 SEARCH_STOP_MARGIN_S = 100e-9
+SEARCH_STEP_S = 15e-12
+# The first trial's release follows reset release by two reference periods,
+# and its rising pair comes one period after that.
+FIRST_TRIAL_PERIODS = 4.0
 
 
 def environment(name):
@@ -50,11 +56,15 @@ class Bench:
         self.corner = environment("SIGNOFF_CORNER")
         self.target_mhz = float(environment("SIGNOFF_TARGET_MHZ")) if search else None
         self.library = self.root / "build" / "meridian_logic.so"
-        if search and not self.library.is_file():
-            raise measure.MeasureError(f"{self.library} is missing; run 'make logic' first")
+        if search:
+            self.need_logic()
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise measure.MeasureError(f"{path} is missing")
+
+    def need_logic(self):
+        if not self.library.is_file():
+            raise measure.MeasureError(f"{self.library} is missing; run 'make logic' first")
 
     def log(self, text):
         print(f"meridian: {text}", flush=True)
@@ -116,7 +126,7 @@ class Bench:
         The chosen band's code-64 frequency is kept in band_code_hz.
         """
         def band_frequency(band):
-            f = self.dco_frequency(BAND_CODE, half=False, band=band, run=BAND_RUN_S)
+            f = self.dco_frequency(BAND_CODE, half=False, band=band)
             self.log(f"band {band} code {BAND_CODE} at {f / 1e6:.3f} MHz")
             return f
 
@@ -124,15 +134,24 @@ class Bench:
         self.log(f"band {band} chosen")
         return band
 
-    def search(self, band, ripple=0.0, phase_deg=RIPPLE_PHASE_DEG):
+    def search_deck(self, name, band, stop, ripple=0.0, phase_deg=RIPPLE_PHASE_DEG,
+                    ripple_period=None):
+        tref = 128 / (self.target_mhz * 1e6)
+        params = dict(tref=tref, ripple=ripple,
+                      ripple_delay=ripple_delay(phase_deg, tref),
+                      ripple_period=ripple_period or tref,
+                      band_b1=(band >> 1) & 1, band_b0=band & 1, tstop=stop,
+                      tstep=SEARCH_STEP_S, warp=coil_warp(self.target_mhz * 1e6, SEARCH_STEP_S))
+        return self.compose("benches/search.sp", name, params, includes=["cells/meridian_cal.spice"])
+
+    def search(self, band, ripple=0.0, phase_deg=RIPPLE_PHASE_DEG, ripple_period=None):
         """Search from reset release; returns code, times, current and delta."""
         tref = 128 / (self.target_mhz * 1e6)
         stop = 20e-9 + 0.5 * tref + 22.5 * tref + SEARCH_STOP_MARGIN_S
-        params = dict(tref=tref, ripple=ripple, ripple_delay=ripple_delay(phase_deg, tref),
-                      band_b1=(band >> 1) & 1, band_b0=band & 1, tstop=stop)
         name = f"search_r{round(ripple * 1e3)}_p{round(phase_deg)}"
-        folder = self.compose("benches/search.sp", name, params,
-                              includes=["cells/meridian_cal.spice"])
+        if ripple_period:
+            name += f"_t{round(ripple_period / tref)}"
+        folder = self.search_deck(name, band, stop, ripple, phase_deg, ripple_period)
         self.log(f"search at {self.target_mhz} MHz, band {band}, ripple {ripple * 1e3:.0f} mV "
                  f"at {phase_deg:g} deg")
         seconds = self.simulate(folder)
@@ -140,6 +159,18 @@ class Bench:
         result = summarise_search(measure.read_table(folder / "search.dat"), self.vdd)
         result["cpu_minutes"] = seconds / 60
         return result
+
+    def first_trial(self, band):
+        """delta of the search's first trial, from a run cut after its rising pair."""
+        self.need_logic()
+        tref = 128 / (self.target_mhz * 1e6)
+        stop = 20e-9 + 0.5 * tref + FIRST_TRIAL_PERIODS * tref
+        folder = self.search_deck("first_trial", band, stop)
+        self.log(f"first trial of a search at {self.target_mhz} MHz, band {band}")
+        self.simulate(folder)
+        data = measure.read_table(folder / "search.dat")
+        release = measure.first_crossing(data["time"], data["v(rst_n)"], self.vdd / 2, "rise")
+        return trial_delta(data, self.vdd, release)
 
 
 def ripple_delay(phase_deg, tref):
@@ -150,6 +181,12 @@ def ripple_delay(phase_deg, tref):
     """
     first_rise = REF_FIRST_FALL_S + tref / 2
     return first_rise + (phase_deg % 360) / 360 * tref
+
+
+def coil_warp(target_hz, step):
+    """Scale of the coil that makes the trapezoidal rule at step oscillate at target_hz."""
+    half_angle = math.pi * target_hz * step
+    return (half_angle / math.tan(half_angle)) ** 2
 
 
 def nearest_band(band_frequency, centre, start=FIRST_BAND):
@@ -183,19 +220,26 @@ def summarise_search(data, vdd):
     levels = [float(data[f"v(code{bit})"][-1]) for bit in range(6, -1, -1)]
     code = measure.code_from_bits(levels, vdd)
     current = -measure.mean_between(time, data["i(vsup)"], release, done)
+    delta = trial_delta(data, vdd, release)
+    return {"code": code, "release": release, "done": done, "current": current, "delta": delta}
+
+
+def trial_delta(data, vdd, release):
+    """delta of the last trial in a run: the last HOLD fall after reset release."""
+    time = data["time"]
+    half_supply = vdd / 2
     holds = measure.crossings(time, data["v(xdut.hold)"], half_supply, "fall")
     holds = holds[holds > release]
     if holds.size == 0:
         raise measure.MeasureError("HOLD never fell after reset release")
     refd, div = data["v(xdut.refd)"], data["v(xdut.div)"]
-    delta = measure.offset_delta(
+    return measure.offset_delta(
         holds[-1],
         measure.crossings(time, refd, half_supply, "rise"),
         measure.crossings(time, refd, half_supply, "fall"),
         measure.crossings(time, div, half_supply, "rise"),
         measure.crossings(time, div, half_supply, "fall"),
         threshold=20e-9)
-    return {"code": code, "release": release, "done": done, "current": current, "delta": delta}
 
 
 def calibrate(bench):
@@ -203,14 +247,17 @@ def calibrate(bench):
 
     band = bench.choose_band()
 
-    # Run the model's block runs beside the search, in their own folders
+    # Run the model's block runs beside the search, in their own folders, and
+    # give the model the search's delta when both are done. The model's code
+    # is compared at the centre target alone, where its row lies.
+    with_model = abs(bench.target_mhz - blocks.TARGET_MHZ) < 1e-6
     with ThreadPoolExecutor(max_workers=1) as pool:
-        parameters = pool.submit(blocks.measure_parameters, bench, band, bench.band_code_hz)
+        parameters = (pool.submit(blocks.measure_parameters, bench, band, bench.band_code_hz,
+                                  trial=False) if with_model else None)
         result = bench.search(band)
-        params = parameters.result()
+        params = (dataclasses.replace(parameters.result(), delta_s=result["delta"])
+                  if with_model else None)
     code = result["code"]
-    model_code = model.search(params, bench.target_mhz * 1e6)
-    bench.log(f"model search ends on code {model_code}, the transistors' on code {code}")
     bench.log(f"final code {code}, DONE {1e6 * (result['done'] - result['release']):.3f} us "
               "after reset release")
     if not 0 < code < 127:
@@ -226,14 +273,18 @@ def calibrate(bench):
     print(f"final_code = {code}")
     print(f"f_final_mhz = {f_final / 1e6:.4f}")
     print(f"target_margin_khz = {measure.target_margin(f_below, f_above, target) / 1e3:.2f}")
+    print(f"residual_codes = {measure.residual_codes(f_final, f_below, f_above, target):.3f}")
     print(f"t_search_us = {1e6 * (result['done'] - result['release']):.4f}")
     print(f"i_supply_ma = {1e3 * result['current']:.4f}")
     print(f"pushing_mhz_per_v = {measure.pushing(f_high, f_low, 2 * PUSHING_STEP_V) / 1e6:.3f}")
     print(f"delta_ns = {1e9 * result['delta']:.3f}")
     print(f"search_cpu_min = {result['cpu_minutes']:.1f}")
-    blocks.report(params)
-    print(f"model_code = {model_code}")
-    print(f"code_error = {measure.code_shift(code, model_code)}")
+    if with_model:
+        model_code = model.search(params, target)
+        bench.log(f"model search ends on code {model_code}, the transistors' on code {code}")
+        blocks.report(params)
+        print(f"model_code = {model_code}")
+        print(f"code_error = {measure.code_shift(code, model_code)}")
 
 
 def ripple(bench):

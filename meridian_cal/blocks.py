@@ -1,20 +1,17 @@
 """Block runs that give the model its parameters at one corner."""
 
+import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from meridian_cal import measure, model
-from meridian_cal.bench import BAND_CODE, BAND_RUN_S, PUSHING_STEP_V
+from meridian_cal.bench import BAND_CODE, PUSHING_STEP_V
 
 TARGET_MHZ = 433.92
 PUSHING_CODE = 64
 WORKERS = 2
-
-# The comparator's whole offset budget, the limit of the comp_offset rows.
-# The command runs no mismatch sample, so the spread is this bound, not a run.
-OFFSET_SIGMA_V = 1.0e-3
 
 # A StrongARM pair integrates for about a nanosecond before the latch takes
 # over, so its noise is taken over a bandwidth of 1/(2 ns).
@@ -71,6 +68,11 @@ def threshold(bench):
     return {"threshold_s": last_figure(log, "t_threshold_ps") * 1e-12}
 
 
+def comparator_pair(bench):
+    """Width and length of the comparator's input pair, um."""
+    return device_size((bench.root / "cells/comp.spice").read_text(), "XN2")
+
+
 def noise(bench):
     text = (bench.root / "cells/comp.spice").read_text()
     tail_w, tail_l = device_size(text, "XN1")
@@ -82,25 +84,30 @@ def noise(bench):
 
 
 def dco_cases():
-    """Code 0, each bit alone and HALF alone, then code 64 at each supply step."""
+    """Code 0, each bit alone, HALF alone, codes 63 and 127, then code 64 at each supply step."""
     cases = [(0, False, 0.0)] + [(1 << bit, False, 0.0) for bit in range(model.BITS)]
-    cases += [(0, True, 0.0), (PUSHING_CODE, False, PUSHING_STEP_V),
-              (PUSHING_CODE, False, -PUSHING_STEP_V)]
+    cases += [(0, True, 0.0), (model.FIRST_CODE - 1, False, 0.0), (model.TOP_CODE, False, 0.0),
+              (PUSHING_CODE, False, PUSHING_STEP_V), (PUSHING_CODE, False, -PUSHING_STEP_V)]
     return cases
 
 
 def dco_values(f):
-    """Weights and pushing from the frequencies of dco_cases, in order."""
-    base, bits, half = model.weights_from_frequencies(f[0], f[1:1 + model.BITS], f[1 + model.BITS])
-    return {"base_inverse_square": base, "bit_inverse_square": bits, "half_inverse_square": half,
+    """Weights, curvature and pushing from the frequencies of dco_cases, in order."""
+    bits = model.BITS
+    base, weights, half, curvature = model.weights_from_frequencies(
+        f[0], f[1:1 + bits], f[1 + bits], f[2 + bits], f[3 + bits])
+    return {"base_inverse_square": base, "bit_inverse_square": weights,
+            "half_inverse_square": half, "curvature": curvature,
             "pushing_hz_per_v": measure.pushing(f[-2], f[-1], 2 * PUSHING_STEP_V)}
 
 
-def measure_parameters(bench, band, band_code_hz):
+def measure_parameters(bench, band, band_code_hz, trial=True):
     """All block runs of one corner, two ngspice processes at a time.
 
     band_code_hz is the band choice's run of code 64, which is also the
-    model's run of bit 6 alone, so it is not run again.
+    model's run of bit 6 alone, so it is not run again. delta comes from the
+    first trial of a search, or with trial False it is left unknown (NaN) for
+    a caller that runs a whole search to fill in.
     """
     bench.log("model: block runs for the threshold, the pump, the noise and the DCO weights")
 
@@ -108,18 +115,21 @@ def measure_parameters(bench, band, band_code_hz):
         code, half, supply = case
         if (code, half, supply) == (BAND_CODE, False, 0.0):
             return band_code_hz
-        return bench.dco_frequency(code, half=half, band=band, supply_offset=supply,
-                                   run=BAND_RUN_S)
+        return bench.dco_frequency(code, half=half, band=band, supply_offset=supply)
 
-    # Start the threshold's bisection first, because it is the longest run
+    # Start the longest runs first
     with ThreadPoolExecutor(WORKERS) as pool:
+        first = pool.submit(bench.first_trial, band) if trial else None
         jobs = [pool.submit(threshold, bench), pool.submit(pump, bench),
                 pool.submit(noise, bench)]
         frequencies = [pool.submit(dco_run, case) for case in dco_cases()]
         values = dco_values([job.result() for job in frequencies])
         for job in jobs:
             values.update(job.result())
-    return model.Parameters(corner=bench.corner, offset_sigma_v=OFFSET_SIGMA_V, **values)
+        values["delta_s"] = first.result() if first else math.nan
+    width, length = comparator_pair(bench)
+    return model.Parameters(corner=bench.corner, offset_sigma_v=model.offset_sigma(width, length),
+                            **values)
 
 
 def report(params):
@@ -132,8 +142,11 @@ def report(params):
           f"{100 * (params.source_slope / params.sink_slope - 1):.3f}")
     print(f"model_threshold_ps = {params.threshold_s * 1e12:.2f}")
     print(f"model_offset_mv = {params.offset_v * 1e3:.3f}")
+    print(f"model_offset_sigma_mv = {params.offset_sigma_v * 1e3:.3f}")
+    print(f"model_delta_ns = {params.delta_s * 1e9:.3f}")
     print(f"model_noise_uv = {params.noise_sigma_v * 1e6:.1f}")
     print(f"model_pushing_mhz_per_v = {params.pushing_hz_per_v / 1e6:.3f}")
     for bit in range(1, model.BITS):
         print(f"model_bit{bit}_weight_lsb = {params.bit_inverse_square[bit] / lsb:.3f}")
-    print(f"model_half_weight_lsb = {params.half_inverse_square / lsb:.3f}")
+    print(f"half_weight_lsb = {params.half_inverse_square / lsb:.4f}")
+    print(f"model_curvature_top_codes = {model.curvature_codes(params):.3f}")

@@ -97,6 +97,19 @@ def target_margin(f_below, f_above, target):
     return min(f_below - target, target - f_above)
 
 
+def residual_codes(f_final, f_below, f_above, target):
+    """Final frequency minus the target, in steps of the final code.
+
+    The step is the mean of the steps to the neighbours, (f_below - f_above)/2,
+    where f_below is the frequency of code - 1 (the higher one).
+    """
+    step = (f_below - f_above) / 2
+    if not f_below > f_final > f_above:
+        raise MeasureError(f"the final frequency {f_final:g} Hz does not lie between its "
+                           f"neighbours' {f_below:g} and {f_above:g} Hz")
+    return (f_final - target) / step
+
+
 def code_shift(clean, rippled):
     """Magnitude of the final-code difference."""
     return abs(int(rippled) - int(clean))

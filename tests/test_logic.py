@@ -21,9 +21,10 @@ def noisy_params():
     lsb = 2 * STEP_HZ / TOP_HZ**3
     return model.Parameters(corner="tt", base_inverse_square=1 / TOP_HZ**2,
                             bit_inverse_square=[lsb * (1 << bit) for bit in range(model.BITS)],
-                            half_inverse_square=lsb / 2, pushing_hz_per_v=0.0,
-                            source_slope=36e6, sink_slope=36e6, source_current_a=85e-6,
-                            threshold_s=-7.8e-12, offset_sigma_v=1e-3, noise_sigma_v=0.2e-3)
+                            half_inverse_square=lsb / 2, curvature=[0.0, 0.0],
+                            pushing_hz_per_v=0.0, source_slope=36e6, sink_slope=36e6,
+                            source_current_a=85e-6, delta_s=0.8e-9, threshold_s=-7.8e-12,
+                            offset_sigma_v=0.5e-3, noise_sigma_v=0.2e-3)
 
 
 @pytest.fixture(scope="module")

@@ -57,6 +57,17 @@ def test_mean_between_a_step():
         measure.mean_between(time, current, 0.0, 4.0)
 
 
+def test_residual_codes_known_answer_and_sign():
+    # steps of 400 and 200 kHz to the neighbours average 300 kHz
+    assert measure.residual_codes(434.00e6, 434.40e6, 433.80e6, 433.91e6) == pytest.approx(0.3)
+    assert measure.residual_codes(434.00e6, 434.40e6, 433.80e6, 434.15e6) == pytest.approx(-0.5)
+    # exchanging the neighbours is an error, not a smaller step
+    with pytest.raises(measure.MeasureError):
+        measure.residual_codes(434.00e6, 433.80e6, 434.40e6, 433.91e6)
+    with pytest.raises(measure.MeasureError):
+        measure.residual_codes(434.50e6, 434.40e6, 433.80e6, 433.91e6)
+
+
 def test_target_margin_both_sides():
     assert measure.target_margin(434.10e6, 433.70e6, 433.92e6) == pytest.approx(180e3)
     assert measure.target_margin(434.00e6, 433.50e6, 433.92e6) == pytest.approx(80e3)
