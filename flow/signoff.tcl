@@ -13,17 +13,30 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Annotate the parasitics
+# Annotate the routed parasitics. Stop if the flow wrote none, because an
+# estimate from placement is no sign-off figure.
 set spef $::env(RESULTS_DIR)/6_final.spef
-if {[file exists $spef]} {
-  puts "parasitics from $spef"
-  read_spef $spef
-  report_parasitic_annotation
-} else {
-  puts "parasitics estimated from placement, no $spef"
-  source $::env(PLATFORM_DIR)/setRC.tcl
-  estimate_parasitics -placement
+if {![file exists $spef]} {
+  puts "error: no routed SPEF at $spef"
+  exit 1
 }
+puts "parasitics from $spef"
+read_spef $spef
+report_parasitic_annotation -report_unannotated
+
+# List the outputs without a net
+foreach inst [[ord::get_db_block] getInsts] {
+  foreach iterm [$inst getITerms] {
+    if {[$iterm isOutputSignal] && [$iterm getNet] eq "NULL"} {
+      puts "no net [$inst getName]/[[$iterm getMTerm] getName]"
+    }
+  }
+}
+
+# Check the constraints
+puts "constraint check"
+check_setup -verbose
+puts "end of constraint check"
 
 # Count the cells
 set cells 0
@@ -45,4 +58,3 @@ foreach corner {slow fast} {
 # Keep the worst paths in the log
 report_checks -path_delay max -scenes slow -digits 3
 report_checks -path_delay min -scenes fast -digits 3
-check_setup -verbose

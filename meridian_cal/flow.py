@@ -20,11 +20,22 @@ TOOLS = ("make", "yosys", "openroad", "klayout")
 CORNERS = ("slow", "fast")
 MAX_CORES = 4
 
+# hold (in[0]) and rst_n (in[4]) are asynchronous to both clocks, so the SDC
+# bounds them with set_max_delay instead of an input delay. check_setup reports
+# both as missing set_input_delay, and no other input may be.
+ASYNCHRONOUS_INPUTS = ("in[0]", "in[4]")
+
 _SECTION = re.compile(r"^slack (\S+) (\S+)\s*$")
 _GROUP = re.compile(r"^(\S.*?)\s+(\S+)\s*$")
 _VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
-_PARTIAL = re.compile(r"^Found (\d+) partially unannotated drivers\.", re.MULTILINE)
 _CELLS = re.compile(r"^cells (\d+)\s*$", re.MULTILINE)
+_SPEF = re.compile(r"^parasitics from (\S+)\s*$", re.MULTILINE)
+_ANNOTATION = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.\s*$")
+_NO_NET = re.compile(r"^no net (\S+)\s*$", re.MULTILINE)
+_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+)\.\s*$")
+_NO_INPUT_DELAY = "input port missing set_input_delay"
+CHECK_START = "constraint check"
+CHECK_END = "end of constraint check"
 
 
 def log(text):
@@ -95,12 +106,76 @@ def route_violations(text):
     return int(counts[-1])
 
 
-def unannotated_nets(text):
-    """Drivers whose nets the SPEF covers only in part."""
-    match = _PARTIAL.search(text)
+def annotation(text):
+    """Unannotated and partially unannotated drivers, each listed by name.
+
+    The report is report_parasitic_annotation -report_unannotated, in which a
+    partially unannotated driver is followed by its unannotated loads.
+    """
+    found = {}
+    names = None
+    for line in text.splitlines():
+        match = _ANNOTATION.match(line)
+        if match:
+            kind = "partial" if match.group(2) else "whole"
+            if kind in found:
+                raise MeasureError(f"the annotation report shows {kind} gaps twice")
+            names = []
+            found[kind] = (int(match.group(1)), names)
+        elif names is None or not line.strip() or not line.startswith(" "):
+            names = None
+        elif not (kind == "partial" and line.startswith("  ")):
+            names.append(line.strip())
+    if set(found) != {"whole", "partial"}:
+        raise MeasureError("no complete parasitic annotation report")
+    for kind, (count, names) in found.items():
+        if len(names) != count:
+            raise MeasureError(f"the annotation report counts {count} {kind} gaps "
+                               f"but lists {len(names)}")
+    return found["whole"][1], found["partial"][1]
+
+
+def annotation_gaps(text):
+    """Drivers on a net that the routed SPEF leaves without parasitics, in whole or in part.
+
+    OpenSTA also counts an output with no net at all, such as a CTS dummy
+    load's or a tie cell's unused pin. The sign-off script lists those from
+    the database, and only they are let through.
+    """
+    match = _SPEF.search(text)
     if not match:
-        raise MeasureError("no parasitic annotation report")
-    return int(match.group(1))
+        raise MeasureError("the timing did not read a routed SPEF")
+    unannotated, partial = annotation(text)
+    unconnected = {name.replace("\\", "") for name in _NO_NET.findall(text)}
+    gaps = [name for name in unannotated if name.replace("\\", "") not in unconnected]
+    return gaps + partial
+
+
+def constraint_gaps(text):
+    """What check_setup finds wrong with the constraints, less the asynchronous inputs."""
+    lines = text.splitlines()
+    try:
+        start = lines.index(CHECK_START)
+        end = lines.index(CHECK_END, start)
+    except ValueError:
+        raise MeasureError("no complete check_setup report in the sign-off log") from None
+    findings = []
+    for line in lines[start + 1:end]:
+        match = _WARNING.match(line)
+        if match:
+            findings.append((int(match.group(1)), match.group(2), []))
+        elif line.startswith(" ") and line.strip() and findings:
+            findings[-1][2].append(line.strip())
+        elif line.strip():
+            raise MeasureError(f"unreadable check_setup line {line.strip()!r}")
+    gaps = []
+    for count, what, names in findings:
+        if len(names) != count:
+            raise MeasureError(f"check_setup counts {count} {what} but lists {len(names)}")
+        if what.replace("ports", "port") == _NO_INPUT_DELAY:
+            names = [name for name in names if name not in ASYNCHRONOUS_INPUTS]
+        gaps += [f"{what}: {name}" for name in names]
+    return gaps
 
 
 def cell_count(text):
@@ -112,7 +187,16 @@ def cell_count(text):
 
 
 def cores():
-    return max(1, min(MAX_CORES, len(os.sched_getaffinity(0))))
+    """Cores for the flow, NUM_CORES if the environment sets it."""
+    available = len(os.sched_getaffinity(0))
+    requested = os.environ.get("NUM_CORES")
+    if requested:
+        try:
+            count = int(requested)
+        except ValueError:
+            raise MeasureError(f"NUM_CORES is not a number: {requested!r}") from None
+        return max(1, min(count, available))
+    return max(1, min(MAX_CORES, available))
 
 
 def check_tools():
@@ -180,9 +264,8 @@ def run_signoff(variables, log_file):
     return text
 
 
-def main():
-    check_tools()
-
+def build():
+    """Run every stage of the flow from a clean build folder."""
     # Clear the build folders, because the flow's make rules do not follow a
     # change to config.mk or post_cts.tcl
     for folder in ("results", "logs", "reports", "objects"):
@@ -191,25 +274,37 @@ def main():
     make_log = WORK / "make.log"
     make_log.write_text("")
 
-    # Run the flow
     log(f"ORFS in {os.environ['FLOW_HOME']}, {cores()} cores, build in {WORK}")
     for stage in STAGES:
         run_stage(stage, make_log)
 
-    # Time the routed design
-    variables = flow_variables("RESULTS_DIR", "LOG_DIR", "SDC_FILE", "PLATFORM_DIR",
+
+def figures():
+    """Setup slack, hold slack and route violations of the routed design."""
+    variables = flow_variables("RESULTS_DIR", "LOG_DIR", "SDC_FILE",
                                "SLOW_LIB_FILES", "FAST_LIB_FILES")
+
+    # Refuse to time without the routed parasitics
+    spef = Path(variables["RESULTS_DIR"]) / "6_final.spef"
+    if not spef.is_file():
+        raise MeasureError(f"{spef} is missing, so the timing would rest on parasitics "
+                           "estimated after placement")
+
+    # Time the routed design
     signoff_log = WORK / "signoff.log"
     text = run_signoff(variables, signoff_log)
     log(f"timing of the routed design in {signoff_log}")
 
-    # Read the figures
-    if "parasitics from" in text:
-        gaps = unannotated_nets(text)
-        if gaps:
-            raise MeasureError(f"the SPEF leaves {gaps} nets in part without parasitics")
-    else:
-        log("no SPEF from the flow, so parasitics are estimated from placement")
+    # Check the annotation and the constraints
+    gaps = annotation_gaps(text)
+    if gaps:
+        raise MeasureError(f"the SPEF leaves {len(gaps)} drivers without parasitics: "
+                           f"{', '.join(gaps[:5])}")
+    gaps = constraint_gaps(text)
+    if gaps:
+        raise MeasureError(f"check_setup finds {len(gaps)} gaps: {'; '.join(gaps[:5])}")
+
+    # Read the slack and the violations
     slacks = corner_slacks(text)
     setup = worst_slack(slacks, "setup")
     hold = worst_slack(slacks, "hold")
@@ -222,15 +317,22 @@ def main():
     for corner in CORNERS:
         log(f"{corner}: setup {worst_slack(slacks, 'setup', [corner]):.3f} ns, "
             f"hold {worst_slack(slacks, 'hold', [corner]):.3f} ns")
+    return setup, hold, violations
 
+
+def main():
+    try:
+        check_tools()
+        build()
+        setup, hold, violations = figures()
+    except MeasureError as error:
+        print(f"flow: error: {error}", file=sys.stderr)
+        return 1
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"flow: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())
