@@ -17,7 +17,6 @@ from meridian_cal.review import parse_sim
 
 CONFIG = Path("build/crossings/crossings.toml")
 RECORD = Path("doc/records/crossings.txt")
-THRESHOLD_LIMIT_PS = 112
 
 # name, process, supply, temperature, resistor and capacitor corner, meaning
 CROSSINGS = (
@@ -54,21 +53,6 @@ def configuration():
     return "\n".join(lines) + "\n"
 
 
-def verdicts(text):
-    """Row verdict lines that signoff sim printed."""
-    return [line.strip() for line in text.splitlines() if line.startswith("row ")]
-
-
-def threshold_verdict(figures):
-    """The zero-mismatch threshold against the row's limit, which the bench has no row for."""
-    values = figures.get("t_threshold_ps")
-    if not values:
-        raise MeasureError("no t_threshold_ps among the figures")
-    worst = max(values, key=abs)
-    state = "within" if abs(worst) <= THRESHOLD_LIMIT_PS else "OUTSIDE"
-    return f"t_threshold_ps {worst:+.1f}, {state} {THRESHOLD_LIMIT_PS} ps"
-
-
 def run(crossing, bench):
     out = f"build/crossings/{crossing}_{bench}"
     # Once, without mismatch samples: the block's function at the crossing
@@ -76,27 +60,27 @@ def run(crossing, bench):
                "--out", out]
     print(f"crossings: {' '.join(command)}", flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
+    return outcome(bench, done.stdout, done.stderr, done.returncode)
+
+
+def outcome(bench, stdout, stderr, status):
+    """The bench's figure lines and signoff's verdict lines as printed, and what failed.
+
+    The error is empty only when signoff sim exited with status 0 after
+    printing readable figures.
+    """
+    lines = [line.strip() for line in stdout.splitlines()
+             if (line.startswith(bench + " ") and ": " in line) or line.startswith("row ")]
+    problems = []
     try:
-        return describe_runs(parse_sim(done.stdout, bench), bench, done.stdout, done.stderr)
+        if not parse_sim(stdout, bench):
+            tail = (stdout + stderr).strip().splitlines()[-2:]
+            problems.append(f"no figures were printed: {' / '.join(tail)}")
     except MeasureError as error:
-        return "", [], str(error)
-
-
-def describe_runs(runs, bench, stdout, stderr=""):
-    """The figures of each run of a bench (one run for each setting of its rows' 'at')."""
-    if not runs:
-        tail = (stdout + stderr).strip().splitlines()[-2:]
-        raise MeasureError(f"no figures were printed: {' / '.join(tail)}")
-    texts = []
-    for label, figures in runs.items():
-        setting = label.split(" ", 1)[1] if " " in label else ""
-        text = ", ".join(f"{name} = {', '.join(f'{value:g}' for value in values)}"
-                         for name, values in figures.items())
-        texts.append(f"[{setting}] {text}" if setting else text)
-    rows = verdicts(stdout)
-    if bench == "threshold_zero":
-        rows += [threshold_verdict(figures) for figures in runs.values()]
-    return "; ".join(texts), rows, ""
+        problems.append(str(error))
+    if status != 0:
+        problems.append(f"signoff sim exited with status {status}")
+    return lines, "; ".join(problems)
 
 
 def main():
@@ -113,15 +97,13 @@ def main():
     for crossing in CROSSINGS:
         lines.append(f"{crossing[0]}: {crossing[5]} ({crossing[1]}, {crossing[2]} V, "
                      f"{crossing[3]} C, passives {crossing[4] or 'typical'})")
-        for (name, bench), (text, rows, error) in zip(cases, results):
+        for (name, bench), (printed, error) in zip(cases, results):
             if name != crossing[0]:
                 continue
             if error:
                 failed += 1
-                lines.append(f"  {bench} ({blocks[bench]}): failed, {error}")
-                continue
-            lines.append(f"  {bench} ({blocks[bench]}): {text}")
-            lines += [f"    {row}" for row in rows]
+            lines.append(f"  {bench} ({blocks[bench]})" + (f": failed, {error}" if error else ""))
+            lines += [f"    {line}" for line in printed]
         lines.append("")
     RECORD.parent.mkdir(parents=True, exist_ok=True)
     RECORD.write_text("\n".join(lines))

@@ -4,8 +4,9 @@
 
 NAME is one of threshold, saturation, sign, duty, solver, split, rounding, cpu and phases.
 
-Each run goes through signoff sim and its figures are written to
-doc/records/review_NAME.txt, failures too.
+Each run goes through signoff sim. Its figures and signoff's verdicts are
+written to doc/records/review_NAME.txt as printed, failures too, and any exit
+status but 0 fails the review.
 """
 
 import csv
@@ -16,6 +17,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 from meridian_cal.measure import MeasureError
 
@@ -44,18 +46,21 @@ def parse_sim(text, bench):
     return runs
 
 
-def simulate(bench, corner, out, at=None):
-    """Run one bench at one corner; returns its figures, or raises with the reason.
+class Run(NamedTuple):
+    figures: dict  # None where no run's figures could be read
+    printed: list  # the bench's figure lines and signoff's verdict lines, as printed
+    error: str  # empty only when signoff sim exited with 0 after one run's figures
 
-    at is one NAME=VALUE setting or a list of them.
-    """
+
+def simulate(bench, corner, out, at=None):
+    """Run one bench at one corner. at is one NAME=VALUE setting or a list of them."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out]
     for setting in ([at] if isinstance(at, str) else at or []):
         command += ["--at", setting]
     print(f"review: {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     netlist_note(result.stdout)
-    return figures_of(result.stdout, result.stderr, bench, corner)
+    return outcome(result.stdout, result.stderr, result.returncode, bench, corner)
 
 
 NETLISTS = []
@@ -70,22 +75,51 @@ def netlist_note(stdout):
                 NETLISTS.append(note)
 
 
-def figures_of(stdout, stderr, bench, corner):
-    """The one run's figures; signoff sim also exits non-zero for a missed row, so only
-    output without the bench's figures is a failure."""
-    runs = parse_sim(stdout, bench)
-    if len(runs) != 1:
-        tail = (stdout + stderr).strip().splitlines()[-3:]
-        raise MeasureError(f"{bench} at {corner} gave {len(runs)} runs of figures: "
-                           f"{' / '.join(tail)}")
-    return next(iter(runs.values()))
+def verdicts(stdout):
+    return [line.strip() for line in stdout.splitlines() if line.startswith("row ")]
 
 
-def attempt(bench, corner, out, at=None):
+def outcome(stdout, stderr, status, bench, corner):
+    """The one run's figures and what signoff printed.
+
+    A missed row makes signoff sim exit with 1. The run then fails, and its
+    figures are still kept for the record.
+    """
+    printed = [line.strip() for line in stdout.splitlines()
+               if line.startswith(bench + " ") and ": " in line] + verdicts(stdout)
+    figures, problems = None, []
     try:
-        return simulate(bench, corner, out, at), ""
+        runs = parse_sim(stdout, bench)
+        if len(runs) == 1:
+            figures = next(iter(runs.values()))
+        else:
+            tail = (stdout + stderr).strip().splitlines()[-3:]
+            problems.append(f"{bench} at {corner} gave {len(runs)} runs of figures: "
+                            f"{' / '.join(tail)}")
     except MeasureError as error:
-        return None, str(error)
+        problems.append(str(error))
+    if status != 0:
+        problems.append(f"signoff sim exited with status {status}")
+    return Run(figures, printed, "; ".join(problems))
+
+
+def passed(run, names=()):
+    return not run.error and run.figures is not None and all(name in run.figures
+                                                             for name in names)
+
+
+def describe(run, names):
+    if run.error:
+        return f"failed, {run.error}"
+    missing = [name for name in names if name not in run.figures]
+    if missing:
+        return f"failed, no {', '.join(missing)} among the figures"
+    return ", ".join(f"{name} = {run.figures[name][0]:g}" for name in names)
+
+
+def report(label, run, names, text=None):
+    """The run's line in a record, then what signoff printed, indented."""
+    return [f"{label}: {text or describe(run, names)}"] + [f"  {line}" for line in run.printed]
 
 
 def record(name, title, lines):
@@ -99,25 +133,15 @@ def record(name, title, lines):
 
 
 def run_cases(bench, cases):
-    """Run (label, corner, settings) cases side by side; returns (label, figures, error) triples."""
+    """Run (label, corner, settings) cases side by side; returns (label, Run) pairs."""
     def one(case):
         label, corner, settings = case
         out = "build/review/" + label.replace(" ", "_").replace("=", "").replace(",", "")
-        figures, error = attempt(bench, corner, out, settings)
-        return label, figures, error
+        return label, simulate(bench, corner, out, settings)
 
     # One ngspice process a core, so that no run waits on another for its time limit
     with ThreadPoolExecutor(min(len(cases), os.cpu_count() or 1)) as pool:
         return list(pool.map(one, cases))
-
-
-def describe(figures, error, names):
-    if not figures:
-        return f"failed, {error}"
-    missing = [name for name in names if name not in figures]
-    if missing:
-        return f"failed, no {', '.join(missing)} among the figures"
-    return ", ".join(f"{name} = {figures[name][0]:g}" for name in names)
 
 
 def threshold():
@@ -125,11 +149,11 @@ def threshold():
     cases = [(f"{corner} delta {delta} ns", corner, f"delta={delta}e-9")
              for corner in CORNERS for delta in ("-2.5", "2.5")]
     results = run_cases("threshold_zero", cases)
-    lines = [f"{label}: {describe(figures, error, ['t_threshold_ps', 'va_decision_v'])}"
-             for label, figures, error in results]
+    names = ["t_threshold_ps", "va_decision_v"]
+    lines = [line for label, run in results for line in report(label, run, names)]
     record("threshold", "Zero-mismatch threshold of the tvc path at delta = -2.5 and +2.5 ns, "
            "after a saturating trial", lines)
-    return 0 if all(figures for _, figures, _ in results) else 1
+    return 0 if all(passed(run, names) for _, run in results) else 1
 
 
 def worse_sign(results):
@@ -155,12 +179,12 @@ def saturation():
     cases = [(f"{corner} sat_sign {sign}", corner, f"sat_sign={sign}")
              for corner in CORNERS for sign in (-1, 1)]
     results = run_cases("threshold_zero", cases)
-    lines = [f"{label}: {describe(figures, error, ['t_threshold_ps', 'va_decision_v'])}"
-             for label, figures, error in results]
-    status = 0
+    names = ["t_threshold_ps", "va_decision_v"]
+    lines = [line for label, run in results for line in report(label, run, names)]
+    status = 0 if all(passed(run, names) for _, run in results) else 1
     for corner in CORNERS:
-        pair = [(int(label.split()[-1]), figures) for label, figures, _ in results
-                if label.startswith(corner + " ")]
+        pair = [(int(label.split()[-1]), run.figures if passed(run) else None)
+                for label, run in results if label.startswith(corner + " ")]
         try:
             sign, spread = worse_sign(pair)
             lines.append(f"{corner}: the two signs read the same threshold" if sign is None else
@@ -180,17 +204,19 @@ def sign():
     cases = [(f"{corner} delta_T {offset:+d} ps", corner, f"probe_ps={offset}")
              for corner in CORNERS for offset in (-code_ps, code_ps)]
     results = run_cases("threshold_zero", cases)
+    names = ["q_fast", "vdiff_decision_mv"]
     lines, status = [], 0
-    for label, figures, error in results:
+    for label, run in results:
         expected = 1 if "-" in label.split()[-2] else 0
-        text = describe(figures, error, ["q_fast", "vdiff_decision_mv"])
-        if figures and "q_fast" in figures:
-            verdict = "as expected" if round(figures["q_fast"][0]) == expected else "WRONG SENSE"
+        text = describe(run, names)
+        if passed(run, names):
+            sensed = round(run.figures["q_fast"][0])
+            verdict = "as expected" if sensed == expected else "WRONG SENSE"
             status |= verdict != "as expected"
             text += f", expected q_fast = {expected}: {verdict}"
         else:
             status = 1
-        lines.append(f"{label}: {text}")
+        lines += report(label, run, names, text)
     record("sign", "Decision one code (224 ps) fast and slow, zero mismatch; q_fast = 1 reads "
            "a fast DCO", lines)
     return status
@@ -208,16 +234,15 @@ def solver():
         for step in SEARCH_STEPS_PS:
             cases.append((f"{corner} search settings {step} ps", corner, f"search_step_ps={step}"))
     results = run_cases("threshold_zero", cases)
-    lines = [f"{label}: {describe(figures, error, ['t_threshold_ps'])}"
-             for label, figures, error in results]
-    status = 0 if all(figures for _, figures, _ in results) else 1
+    names = ["t_threshold_ps"]
+    lines = [line for label, run in results for line in report(label, run, names)]
+    status = 0 if all(passed(run, names) for _, run in results) else 1
     for corner in CORNERS:
-        pair = {label.split(" ", 1)[1]: figures for label, figures, _ in results
-                if label.startswith(corner + " ")}
+        pair = {label.split(" ", 1)[1]: run.figures for label, run in results
+                if label.startswith(corner + " ") and passed(run, names)}
         for step in SEARCH_STEPS_PS:
             searched, settled = pair.get(f"search settings {step} ps"), pair.get("settled")
-            if not (searched and settled and "t_threshold_ps" in searched
-                    and "t_threshold_ps" in settled):
+            if not (searched and settled):
                 continue
             gap = searched["t_threshold_ps"][0] - settled["t_threshold_ps"][0]
             verdict = "met" if abs(gap) <= 20 else "not met"
@@ -235,19 +260,19 @@ def duty():
 
     # Bisect to 0.4 ps, because the bench's 3.1 ps step is close to the 5 ps bound
     with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(lambda case: attempt("threshold_zero", "tt", case[1],
-                                                     [f"ref_duty={case[0]}", "steps=10"]), cases))
+        results = list(pool.map(lambda case: simulate("threshold_zero", "tt", case[1],
+                                                      [f"ref_duty={case[0]}", "steps=10"]), cases))
+    names = ["t_threshold_ps"]
     lines = []
-    for (value, _), (figures, error) in zip(cases, results):
-        lines.append(f"REF duty {value}: t_threshold_ps = {figures['t_threshold_ps'][0]:.1f}"
-                     if figures else f"REF duty {value}: failed, {error}")
-    if all(figures for figures, _ in results):
-        shift = results[1][0]["t_threshold_ps"][0] - results[0][0]["t_threshold_ps"][0]
+    for (value, _), run in zip(cases, results):
+        lines += report(f"REF duty {value}", run, names)
+    if all(passed(run, names) for run in results):
+        shift = results[1].figures["t_threshold_ps"][0] - results[0].figures["t_threshold_ps"][0]
         verdict = "met" if abs(shift) < 5 else "not met"
         lines.append(f"shift = {shift:.1f} ps, against a bound of 5 ps: {verdict}")
     record("duty", "Threshold shift from a 0.1% REF duty-cycle error, tt, zero mismatch, "
            "bisected to 0.4 ps", lines)
-    return 0 if all(figures for figures, _ in results) else 1
+    return 0 if all(passed(run, names) for run in results) else 1
 
 
 def sample_values(folder, bench, corner, name):
@@ -290,20 +315,28 @@ def split(run=None):
         if not Path(run, "spec").is_dir():
             raise MeasureError(f"{run} holds no sign-off run's spec folder")
         out, source = run, f"samples of the sign-off run in {run}"
+        lines, status = [], 0
     else:
         out, source = "build/review/split", "samples run by make review-split"
         command = ["signoff", "sim", CONFIG, "threshold", "comp_offset", "--corner",
                    ",".join(corners), "--samples", "30", "-j", "6", "--out", out]
         print(f"review: {' '.join(command)}", flush=True)
-        netlist_note(subprocess.run(command, capture_output=True, text=True).stdout)
+        samples = subprocess.run(command, capture_output=True, text=True)
+        netlist_note(samples.stdout)
+        status = 1 if samples.returncode else 0
+        lines = [f"samples: {'failed, ' if status else ''}signoff sim exited with status "
+                 f"{samples.returncode}"] + [f"  {line}" for line in verdicts(samples.stdout)]
     probes = run_cases("threshold_zero", [(f"{corner} delta_T {offset:+d} ps", corner,
                                            f"probe_ps={offset}")
                                           for corner in corners for offset in (-224, 224)])
-    lines, status = [], 0
+    for label, run in probes:
+        lines += report(label, run, ["vdiff_decision_mv"])
+        status |= not passed(run, ["vdiff_decision_mv"])
     for corner in corners:
         try:
-            vdiff = {int(label.split()[2]): figures["vdiff_decision_mv"][0]
-                     for label, figures, _ in probes if label.startswith(corner + " ") and figures}
+            vdiff = {int(label.split()[2]): run.figures["vdiff_decision_mv"][0]
+                     for label, run in probes
+                     if label.startswith(corner + " ") and passed(run, ["vdiff_decision_mv"])}
             if len(vdiff) != 2:
                 raise MeasureError("a probe run gave no vdiff_decision_mv")
             gain = (vdiff[-224] - vdiff[224]) / 448
@@ -352,25 +385,28 @@ def rounding():
     code, above, below = rounding_targets(read_sweep(RECORDS / "sweep_tt.csv"))
     targets = (f"{above:.4f}", f"{below:.4f}")
     with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(lambda t: attempt("calibrate", "tt", f"build/review/round_{t}",
-                                                  f"target_mhz={t}"), targets))
+        results = list(pool.map(lambda t: simulate("calibrate", "tt", f"build/review/round_{t}",
+                                                   f"target_mhz={t}"), targets))
     lines = [f"code {code} of the tt sweep, targets 0.1 code above and below its frequency"]
-    for target, (figures, error) in zip(targets, results):
-        lines.append(f"target {target} MHz: " + (", ".join(
-            f"{name} = {values[0]:g}" for name, values in figures.items()) if figures
-            else f"failed, {error}"))
+    for target, run in zip(targets, results):
+        lines += report(f"target {target} MHz", run, [],
+                        f"failed, {run.error}" if run.error else all_figures(run))
     record("rounding", "Rounding runs at tt (HALF off in trials, on after DONE)", lines)
-    return 0 if all(figures for figures, _ in results) else 1
+    return 0 if all(passed(run) for run in results) else 1
+
+
+def all_figures(run):
+    return ", ".join(f"{name} = {values[0]:g}" for name, values in run.figures.items())
 
 
 def cpu():
     """CPU minutes of one search at tt, run alone."""
-    figures, error = attempt("calibrate", "tt", "build/review/cpu_tt", "target_mhz=433.92")
-    line = ("tt: " + ", ".join(f"{name} = {values[0]:g}" for name, values in figures.items())
-            if figures and "search_cpu_min" in figures else f"tt: failed, {error}")
+    run = simulate("calibrate", "tt", "build/review/cpu_tt", "target_mhz=433.92")
+    names = ["search_cpu_min"]
+    text = all_figures(run) if passed(run, names) else describe(run, names)
     record("cpu", "CPU minutes of one search at tt and 433.92 MHz, one ngspice thread, run "
-           "alone", [line])
-    return 0 if figures else 1
+           "alone", report("tt", run, [], text))
+    return 0 if passed(run, names) else 1
 
 
 # The ripple's edges fall between REF's at every phase. At 0 and 180 deg they
@@ -391,22 +427,23 @@ def phases():
     cases = [("phase clean", "tt", ["target_mhz=433.92", "ripple_mv=0", f"phase_deg={PHASES_DEG[0]}"])]
     cases += [(f"phase {phase}", "tt", ["target_mhz=433.92", "ripple_mv=50", f"phase_deg={phase}"])
               for phase in PHASES_DEG]
-    results = {label: (figures, error) for label, figures, error in run_cases("search", cases)}
+    results = dict(run_cases("search", cases))
+    names = ["final_code", "t_search_us"]
     lines, status = [], 0
-    figures, error = results["phase clean"]
-    clean = int(figures["final_code"][0]) if figures else None
-    lines.append(f"clean: final code {clean}" if figures else f"clean: failed, {error}")
+    run = results["phase clean"]
+    clean = int(run.figures["final_code"][0]) if passed(run, names) else None
+    lines += report("clean", run, names, f"final code {clean}" if clean is not None else None)
     rippled = {}
     for phase in PHASES_DEG:
-        figures, error = results[f"phase {phase}"]
-        if not figures:
-            lines.append(f"{phase} deg: failed, {error}")
+        run = results[f"phase {phase}"]
+        if not passed(run, names):
+            lines += report(f"{phase} deg", run, names)
             status = 1
             continue
-        rippled[phase] = int(figures["final_code"][0])
+        rippled[phase] = int(run.figures["final_code"][0])
         shift = "" if clean is None else f", code shift {abs(rippled[phase] - clean)}"
-        lines.append(f"{phase} deg: final code {rippled[phase]}{shift}, "
-                     f"t_search_us = {figures['t_search_us'][0]:g}")
+        lines += report(f"{phase} deg", run, names, f"final code {rippled[phase]}{shift}, "
+                        f"t_search_us = {run.figures['t_search_us'][0]:g}")
     if clean is None:
         status = 1
     else:

@@ -1,4 +1,4 @@
-"""Tests of the crossings' configuration and threshold verdict."""
+"""Tests of the crossings' configuration and record."""
 
 import pytest
 
@@ -13,24 +13,37 @@ def test_configuration_includes_the_project_and_every_crossing():
     assert 'name = "fast_passives_high"\nprocess = "ff"\nvdd = 1.98\ntemp = 85\nres = "high"' in text
 
 
-def test_threshold_verdict_takes_the_worst_value_in_either_order():
-    assert crossings.threshold_verdict({"t_threshold_ps": [20.0, -130.0]}).endswith("OUTSIDE 112 ps")
-    assert crossings.threshold_verdict({"t_threshold_ps": [-130.0, 20.0]}).startswith("t_threshold_ps -130.0")
-    assert "within" in crossings.threshold_verdict({"t_threshold_ps": [111.0, -3.0]})
+COMP_OFFSET = """\
+Not a sign-off. Schematic of comp; runs in build/crossings/slow_cold_comp_offset/spec
+comp_offset slow_cold: offset_mv=-0.024414, decision_ns=9.2544
+comp_offset slow_cold swing=0.22: offset_mv=-0.03418, decision_ns=12.29
+row comp_memory, met: 0 mV (at most 0.1) at slow_cold
+row comp_decision, missed: 21.5 ns (at most 20) at slow_cold swing=0.22
+"""
 
 
-def test_threshold_verdict_fails_without_a_threshold():
-    with pytest.raises(MeasureError):
-        crossings.threshold_verdict({"va_decision_v": [0.9]})
+def test_outcome_keeps_figures_and_verdicts_as_printed():
+    lines, error = crossings.outcome("comp_offset", COMP_OFFSET, "", 0)
+    assert lines == COMP_OFFSET.splitlines()[1:]
+    assert error == ""
 
 
-def test_runs_at_several_settings_are_all_described():
-    runs = {"ss_cold": {"offset_mv": [0.01]}, "ss_cold swing=0.22": {"decision_ns": [12.3]}}
-    text, rows, error = crossings.describe_runs(runs, "comp_offset", "row comp_decision, met\n")
-    assert text == "offset_mv = 0.01; [swing=0.22] decision_ns = 12.3"
-    assert rows == ["row comp_decision, met"] and error == ""
+def test_outcome_fails_on_the_exit_status_alone():
+    lines, error = crossings.outcome("comp_offset", COMP_OFFSET, "", 1)
+    assert lines[-1] == "row comp_decision, missed: 21.5 ns (at most 20) at slow_cold swing=0.22"
+    assert error == "signoff sim exited with status 1"
 
 
-def test_no_runs_fail():
-    with pytest.raises(MeasureError):
-        crossings.describe_runs({}, "comp_offset", "Not a sign-off.\n")
+def test_outcome_judges_no_figure_itself():
+    text = "threshold_zero sf_hot: t_threshold_ps=-130.5, va_decision_v=0.81\n"
+    assert crossings.outcome("threshold_zero", text, "", 0) == (text.splitlines(), "")
+
+
+def test_outcome_fails_without_figures_or_with_garbled_ones():
+    lines, error = crossings.outcome("comp_offset", "Not a sign-off.\n", "ngspice crashed\n", 1)
+    assert lines == []
+    assert error.startswith("no figures were printed: ") and "ngspice crashed" in error
+    assert error.endswith("signoff sim exited with status 1")
+    garbled = COMP_OFFSET.replace("decision_ns=9.2544", "decision_ns=9.25.44")
+    assert "unreadable" in crossings.outcome("comp_offset", garbled, "", 0)[1]
+    assert crossings.outcome("band", COMP_OFFSET, "", 0)[1].startswith("no figures")

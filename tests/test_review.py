@@ -33,17 +33,42 @@ def test_rounding_targets_need_neighbours():
         review.rounding_targets({5: 433.9, 7: 433.2})
 
 
-def test_figures_of_keeps_a_run_whose_row_missed():
-    text = ("calibrate ss_cold target_mhz=433.92: target_margin_khz=-669.9, "
-            "search_cpu_min=37.7\nrow target_corners, missed on the schematic\n")
-    figures = review.figures_of(text, "", "calibrate", "ss_cold")
-    assert figures["search_cpu_min"] == [37.7]
-    assert figures["target_margin_khz"] == [-669.9]
+CALIBRATE = ("calibrate ss_cold target_mhz=433.92: target_margin_khz=-669.9, "
+             "search_cpu_min=37.7\n"
+             "row target_corners, missed on the schematic: -669.9 kHz (at least 0) at ss_cold\n"
+             "row search_time, met on the schematic: 6.63 us (at most 8.5) at ss_cold\n"
+             "Not a sign-off. Schematic of bias; runs in build/review/cpu_tt/spec\n")
 
 
-def test_figures_of_fails_without_the_bench_line():
-    with pytest.raises(MeasureError, match="0 runs"):
-        review.figures_of("Traceback: ngspice crashed\n", "", "calibrate", "ss_cold")
+def test_outcome_keeps_what_signoff_printed_and_fails_on_its_exit_status():
+    run = review.outcome(CALIBRATE, "", 1, "calibrate", "ss_cold")
+    assert run.figures == {"target_margin_khz": [-669.9], "search_cpu_min": [37.7]}
+    assert run.printed == CALIBRATE.splitlines()[:3]
+    assert run.error == "signoff sim exited with status 1"
+    assert not review.passed(run)
+    assert review.describe(run, ["search_cpu_min"]) == "failed, signoff sim exited with status 1"
+    assert review.report("ss_cold", run, ["search_cpu_min"]) == [
+        "ss_cold: failed, signoff sim exited with status 1"] + [
+        f"  {line}" for line in CALIBRATE.splitlines()[:3]]
+
+
+def test_outcome_passes_on_status_zero_whatever_the_figures():
+    run = review.outcome(CALIBRATE.replace("missed", "met"), "", 0, "calibrate", "ss_cold")
+    assert run.error == "" and review.passed(run, ["search_cpu_min"])
+    assert review.describe(run, ["search_cpu_min", "target_margin_khz"]) == (
+        "search_cpu_min = 37.7, target_margin_khz = -669.9")
+    assert not review.passed(run, ["i_supply_ma"])
+    assert review.describe(run, ["i_supply_ma"]) == "failed, no i_supply_ma among the figures"
+
+
+def test_outcome_fails_without_the_bench_line_or_with_a_garbled_one():
+    run = review.outcome("Traceback: ngspice crashed\n", "", 1, "calibrate", "ss_cold")
+    assert run.figures is None and run.printed == []
+    assert "0 runs" in run.error and run.error.endswith("exited with status 1")
+    garbled = CALIBRATE.replace("=37.7", "=37.7.1")
+    assert "unreadable" in review.outcome(garbled, "", 0, "calibrate", "ss_cold").error
+    two = CALIBRATE + "calibrate ss_cold target_mhz=434.79: target_margin_khz=1.0\n"
+    assert "2 runs" in review.outcome(two, "", 0, "calibrate", "ss_cold").error
 
 
 def test_worse_sign_picks_the_larger_threshold_in_either_order():
