@@ -29,38 +29,76 @@ def test_main_reports_usage():
     assert bench.main(["bench", "nokit"]) == 2
 
 
-def synthetic_search(vdd=1.8, code=37, delta=1.5e-9):
-    """A search record with known release, DONE, code, current and delta."""
-    tref, step = 295e-9, 0.1e-9
-    time = np.arange(0.0, 1.2e-6, step)
+TREF = 295e-9
+EARLY_TRIAL = (-2.0e-9, 3.0e-9)
+LATE_TRIAL = (1.5e-9, 0.8e-9)
+
+
+def synthetic_search(vdd=1.8, trials=(EARLY_TRIAL, LATE_TRIAL), codes=(64, 48, 37)):
+    """A search record with known release, DONE, codes, current and delta of each trial.
+
+    Each trial starts where HOLD falls on a rising REFD edge, at 315 and 905 ns.
+    DIV starts delta later with a period longer than REFD's by a stretch, so
+    its first falls and rises trail REFD's by delta + stretch/2 and delta + stretch.
+    The code reads 64 until 800 ns, 48 until 1250 ns and 37 after.
+    """
+    step = 0.1e-9
+    time = np.arange(0.0, 1.6e-6, step)
     square = lambda start, period: np.where(((time - start) % period) < period / 2, vdd, 0.0)
-    refd = np.where(time >= 20e-9, square(20e-9, tref), 0.0)
-    release = 20e-9 + tref
-    hold = np.where((time > 30e-9) & (time < release), vdd, 0.0)
-    div = np.where(time < release + delta, vdd, square(release + delta, tref))
-    div[time < release] = vdd
+    refd = np.where(time >= 20e-9, square(20e-9, TREF), 0.0)
+    starts = (20e-9 + TREF, 20e-9 + 3 * TREF)
+    second_hold = starts[1] - 100e-9
+    hold = np.where(((time > 30e-9) & (time < starts[0]))
+                    | ((time > second_hold) & (time < starts[1])), vdd, 0.0)
+    div = np.full(time.shape, vdd)
+    for start, end, (delta, stretch) in zip(starts, (second_hold, np.inf), trials):
+        inside = (time >= start + delta) & (time < end)
+        div[inside] = square(start + delta, TREF + stretch)[inside]
     rst_n = np.where(time >= 30e-9, vdd, 0.0)
-    done = np.where(time >= 1.0e-6, vdd, 0.0)
-    current = np.where((time >= 30e-9) & (time < 1.0e-6), -2.0e-3, -0.1e-3)
+    done = np.where(time >= 1.35e-6, vdd, 0.0)
+    current = np.where((time >= 30e-9) & (time < 1.35e-6), -2.0e-3, -0.1e-3)
     data = {"time": time, "v(rst_n)": rst_n, "v(done)": done, "i(vsup)": current,
             "v(xdut.hold)": hold, "v(xdut.refd)": refd, "v(xdut.div)": div}
+    code = np.select([time < 800e-9, time < 1250e-9], codes[:2], codes[2])
     for bit in range(7):
-        data[f"v(code{bit})"] = np.full(time.shape, vdd if (code >> bit) & 1 else 0.0)
+        data[f"v(code{bit})"] = np.where((code >> bit) & 1, vdd, 0.0)
     return data
 
 
 def test_summarise_search_known_answer():
     result = bench.summarise_search(synthetic_search(), 1.8)
     assert result["code"] == 37
-    assert result["done"] - result["release"] == pytest.approx(0.97e-6, abs=0.2e-9)
+    assert result["release"] == pytest.approx(30e-9, abs=0.2e-9)
+    assert result["done"] - result["release"] == pytest.approx(1.32e-6, abs=0.2e-9)
     assert result["current"] == pytest.approx(2.0e-3, rel=1e-3)
     assert result["delta"] == pytest.approx(1.5e-9, abs=0.1e-9)
+
+
+def test_summarise_search_takes_delta_from_the_last_trial_in_either_order():
+    for trials, expected in (((EARLY_TRIAL, LATE_TRIAL), 1.5e-9),
+                             ((LATE_TRIAL, EARLY_TRIAL), -2.0e-9)):
+        result = bench.summarise_search(synthetic_search(trials=trials), 1.8)
+        assert result["delta"] == pytest.approx(expected, abs=0.1e-9)
 
 
 def test_summarise_search_fails_without_done():
     data = synthetic_search()
     data["v(done)"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError, match="rise"):
+        bench.summarise_search(data, 1.8)
+
+
+def test_summarise_search_fails_without_a_trial():
+    data = synthetic_search()
+    data["v(xdut.hold)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError, match="HOLD never fell"):
+        bench.summarise_search(data, 1.8)
+
+
+def test_summarise_search_fails_on_an_undecided_code_bit():
+    data = synthetic_search()
+    data["v(code3)"] = np.full(data["time"].shape, 0.9)
+    with pytest.raises(measure.MeasureError, match="bit 3 is undecided"):
         bench.summarise_search(data, 1.8)
 
 
