@@ -301,11 +301,17 @@ def ripple(bench):
 
 
 def search(bench):
-    """One search, with the ripple and phase given by the run's settings."""
+    """One search, with the ripple, its phase and its period in REF periods
+    (default 1) given by the run's settings."""
     band = bench.choose_band()
     level = float(environment("SIGNOFF_RIPPLE_MV")) * 1e-3
     phase = float(environment("SIGNOFF_PHASE_DEG"))
-    result = bench.search(band, ripple=level, phase_deg=phase)
+    periods = float(os.environ.get("SIGNOFF_RIPPLE_PERIODS", "1"))
+    if periods <= 0:
+        raise measure.MeasureError(f"ripple period of {periods} REF periods")
+    tref = 128 / (bench.target_mhz * 1e6)
+    result = bench.search(band, ripple=level, phase_deg=phase,
+                          ripple_period=None if periods == 1 else periods * tref)
     print(f"final_code = {result['code']}")
     print(f"t_search_us = {1e6 * (result['done'] - result['release']):.4f}")
 

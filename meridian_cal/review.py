@@ -2,7 +2,8 @@
 
     python3 -m meridian_cal.review NAME
 
-NAME is one of threshold, saturation, sign, duty, solver, split, rounding, cpu and phases.
+NAME is one of threshold, saturation, sign, duty, solver, split, rounding, cpu, phases
+and ripple_half.
 
 Each run goes through signoff sim. Its figures and signoff's verdicts are
 written to doc/records/review_NAME.txt as printed, failures too, and any exit
@@ -453,10 +454,40 @@ def phases():
     return status
 
 
+def ripple_half():
+    """Searches under 50 mV of ripple at half REF's frequency, beside clean ones, at tt and ss_cold.
+
+    With a period of two REF periods the two periods of a trial see opposite
+    supply levels, so the ripple does not cancel in VB - VA.
+    """
+    corners = ("tt", "ss_cold")
+    settings = ["target_mhz=433.92", f"phase_deg={PHASES_DEG[0]}", "ripple_periods=2"]
+    cases = [(f"half {corner} {level}", corner, settings + [f"ripple_mv={level}"])
+             for corner in corners for level in (0, 50)]
+    results = dict(run_cases("search", cases))
+    names = ["final_code", "t_search_us"]
+    lines, status = [], 0
+    for corner in corners:
+        clean, rippled = results[f"half {corner} 0"], results[f"half {corner} 50"]
+        if not (passed(clean, names) and passed(rippled, names)):
+            lines += report(f"{corner} clean", clean, names) + report(f"{corner} rippled",
+                                                                        rippled, names)
+            status = 1
+            continue
+        codes = [int(run.figures["final_code"][0]) for run in (clean, rippled)]
+        lines += report(f"{corner} clean", clean, names, f"final code {codes[0]}")
+        lines += report(f"{corner} rippled", rippled, names,
+                        f"final code {codes[1]}, code shift {abs(codes[1] - codes[0])}")
+    record("ripple_half", "Searches at 433.92 MHz under 50 mV of square supply ripple at half "
+           f"REF's frequency, its rising edge {PHASES_DEG[0]} deg after a rising REF edge, beside "
+           "clean searches, at tt and ss_cold", lines)
+    return status
+
+
 def main(argv):
     runs = {"threshold": threshold, "saturation": saturation, "sign": sign, "duty": duty,
             "solver": solver, "split": split, "rounding": rounding, "cpu": cpu,
-            "phases": phases}
+            "phases": phases, "ripple_half": ripple_half}
     if not (len(argv) == 2 and argv[1] in runs or len(argv) == 3 and argv[1] == "split"):
         print(f"usage: python3 -m meridian_cal.review {'|'.join(runs)}, or split RUN_FOLDER",
               file=sys.stderr)
