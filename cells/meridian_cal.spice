@@ -20,7 +20,7 @@ XRETIME VDD VSS PCLKB DIV_D DIV retime
 XREFBUF VDD VSS REF REFD refbuf
 * HOLD falls on the REFD edge that follows a release request, and rises
 * with the logic's hold request. It also resets the pump.
-XLAUNCH VDD VSS REFD REL_REQ HOLD_REQ HOLD launch
+XLAUNCH VDD VSS EN_B REFD REL_REQ HOLD_REQ HOLD launch
 XPD VDD VSS REFD DIV CTRL PD_EN UP UPB DN DNB pd
 XCP VDD VSS VBP VBPC VBN VBNC UP UPB DN DNB SELA SELB HOLD VR VA VB cp
 XCOMP VDD VSS COMP_CLK VA VB COMPQ COMPQB comp
