@@ -24,7 +24,9 @@ XIREL rel_b 0 0 vdd vdd rel sky130_fd_sc_hd__inv_1
 
 * Buffer two references in opposite phase
 * REF_A is high and REF_B low at time zero and when the enable rises, so one
-* flop meets reset and release with CK high and the other with CK low.
+* flop meets reset and release with CK high and the other with CK low. The
+* period is 40 ns instead of 295 ns to keep the run short, which a static
+* flop allows.
 VREFA refa 0 PULSE({vdd} 0 10n 1n 1n {tref/2-1n} {tref})
 VREFB refb 0 PULSE(0 {vdd} 10n 1n 1n {tref/2-1n} {tref})
 XREFA vdd 0 refa refda refbuf
@@ -42,8 +44,8 @@ CREFDA refda 0 5f
 CREFDB refdb 0 5f
 
 * Start both flops with Q high
-* Each latch holds the state that it would hold after a 1 was clocked in,
-* with CK high for XA and low for XB.
+* Both slaves hold a 1. XA's master, closed while CK is high, holds it too,
+* and XB's master, open while CK is low, follows REQ.
 .ic v(xa.m1)={vdd} v(xa.m2)=0 v(xa.m3)={vdd} v(xa.s1)=0 v(xa.q)={vdd} v(xa.s3)=0
 .ic v(xa.holdb)={vdd} v(hold_a)=0
 .ic v(xb.m1)=0 v(xb.m2)={vdd} v(xb.m3)=0 v(xb.s1)=0 v(xb.q)={vdd} v(xb.s3)=0
