@@ -28,17 +28,18 @@ XRS rsts 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1
 XCP vdd 0 vbp vbpc vbn vbnc up upb dn dnb sela selb rst vr va vb cp
 
 * A second run holds VA at VR through a small resistor and reads the
-* source's current; in the first the resistor is open.
+* source's current in VHOLD; in the first the resistor is open.
 .param held=0
 EHOLD vah 0 vr 0 1
-RHOLD va vah {1 + (1 - held)*1e15}
+RHOLD va vam {1 + (1 - held)*1e15}
+VHOLD vam vah 0
 
 * comparator inputs as load
 VCK ck 0 0
 XCOMP vdd 0 ck va vb q qb comp
 
 .option reltol=1e-5
-.save v(va) v(vb) v(vah)
+.save v(va) v(vb) i(vhold)
 .control
 tran 50p 80n
 meas tran va_before find v(va) at=29n
@@ -53,9 +54,8 @@ print source_slope_v_per_us sink_slope_v_per_us va_before
 alterparam held = 1
 reset
 tran 50p 40n
-meas tran va_held find v(va) at=35n
-meas tran vah_held find v(vah) at=35n
-let source_ua = (va_held - vah_held)*1e6
+meas tran source_a find i(vhold) at=35n
+let source_ua = source_a*1e6
 print source_ua
 
 .endc

@@ -5,12 +5,16 @@
 X1 EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
 
 * reference branch
-* The cascode gate sits one resistor drop above VBN, so every cascoded
-* unit copy runs at the same drain voltage as its twin in the VBP branch.
+* The unit diode XM2 sits under a twin of the copies' cascode, so that it runs
+* at their drain voltage of about 0.35 V and they copy its current exactly. A
+* unit needs about 0.5 V to saturate, and a diode at its full gate voltage left
+* every cascoded copy about 10% short. The uncascoded units on VBN (DCO tail,
+* dump buffer tail) run at a higher drain voltage and carry more than 100 uA.
 * The PMOS unit diode sits in cp, beside the pump's source.
 XR0 IBIAS VBNC VSS sky130_fd_pr__res_high_po w=1.41 l=0.5 $ short tap, keeps IBIAS and VBNC apart
 XR1 VBNC VBN VSS sky130_fd_pr__res_high_po w=1.41 l=6 $ VBNC - VBN sets the unit drain voltage
-XM2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, shared with the DCO tail and the dump buffer
+XM5 VBN VBNC NB0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twin of XM4 and of the pump's XN2
+XM2 NB0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, shared with the DCO tail and the dump buffer
 
 * PMOS branch
 XM3 NB1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, twin of the pump sink
@@ -34,5 +38,6 @@ XC1 VR VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.96 pF, 24 k source gives 47 
 C1 VBN VSS 20f
 C2 VBP VSS 10f
 C3 VBNC VSS 5f
+C5 NB0 VSS 2f
 C4 VBPC VSS 5f
 .ends bias

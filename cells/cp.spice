@@ -4,12 +4,17 @@
 * mirror references
 * Each reference sits beside its copy, so that the pair is drawn
 * common-centroid. The PMOS diode carries the bias block's NMOS unit copy, and
-* a PMOS copy feeds the local NMOS diode of the sink.
+* a PMOS copy feeds the local NMOS diode of the sink. The NMOS diode runs
+* under a twin of XN2, at XN1's drain voltage. XR1 lifts XP0C's drain from VBP
+* towards the copies' drains (PX and NREF), because the PMOS cascodes' output
+* resistance alone leaves each copy a few percent short of its reference.
 XP0 PB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.18 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PMOS unit, short L because long-L pfet needs over 1.1 V at ss_cold
-XP0C VBP VBPC PB PB sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ cascode in its own well, L=0.5 for output resistance
+XP0C PBX VBPC PB PB sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ cascode in its own well, L=0.5 for output resistance
+XR1 PBX VBP VSS sky130_fd_pr__res_high_po w=0.35 l=3 $ about 0.35 V at 100 uA
 XP9 PR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.18 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PMOS unit copy for the sink reference
 XP9C NREF VBPC PR PR sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ twin of XP0C
-XN0 NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink reference diode
+XN0C NREF VBNC NB VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twin of XN2
+XN0 NB NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink reference unit
 
 * source
 XP1 PS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.18 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ twin of XP0
@@ -22,16 +27,18 @@ XN2 NX VBNC NS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=
 * source steering
 * Transmission gates, because a lone PMOS switch stops conducting near 0.6 V
 * at ss_cold. Both currents meet on S, which the select gates pass to VA or VB.
-XN3 PX UP S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, limits sharing on PX
-XP3 PX UPB S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice NMOS for mobility
-XN4 PX UPB DUMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the S side
-XP4 PX UP DUMP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the S side
+* They are sized so that XP2 and XN2 stay saturated at ss_cold with VA and VB
+* at VR. Gates a third this size put both cascodes in triode there.
+XN3 PX UP S VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP3 PX UPB S VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice NMOS for mobility
+XN4 PX UPB DUMP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the S side
+XP4 PX UP DUMP VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the S side
 
 * sink steering
-XN5 NX DN S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, limits sharing on NX
-XP5 NX DNB S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice NMOS for mobility
-XN6 NX DNB DUMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the S side
-XP6 NX DN DUMP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the S side
+XN5 NX DN S VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP5 NX DNB S VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice NMOS for mobility
+XN6 NX DNB DUMP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the S side
+XP6 NX DN DUMP VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the S side
 
 * capacitor select
 * Low-Vt devices, because standard ones pass almost nothing at mid-rail at

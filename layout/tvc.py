@@ -15,7 +15,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "cell": (81, 4),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "capm": (89, 44),
+    "met5": (72, 20), "capm": (89, 44), "polyres": (66, 13), "rpm": (86, 20),
 }
 LABEL, PIN_LABEL = 5, (67, 5)
 
@@ -125,6 +125,30 @@ def mim(cell, x, y, side):
         for j in range(count):
             left, bottom = x + start + i * 0.4, y + start + j * 0.4
             box(cell, "via3", left, bottom, left + 0.2, bottom + 0.2)
+
+
+def resistor(cell, x, y, length):
+    """A res_high_po of width 0.35 whose body runs up from (x, y), with a contact head
+    at each end as the kit's cell draws them. Returns the y of each head's middle."""
+    half = 0.175
+    top = y + length
+    box(cell, "poly", x - half, y - 2.1, x + half, top + 2.1)
+    box(cell, "polyres", x - half, y, x + half, top)
+    box(cell, "psdm", x - half - 0.11, y - 2.21, x + half + 0.11, top + 2.21)
+    box(cell, "npc", x - half - 0.095, y - 2.195, x + half + 0.095, top + 2.195)
+    box(cell, "rpm", x - 0.635, y - 2.3, x + 0.635, top + 2.3)
+
+    # Contact each head through one long cut
+    for outer, inner in ((y - 2.1, y), (top + 2.1, top)):
+        sign = 1 if inner > outer else -1
+        box(cell, "licon", x - 0.095, outer + sign * 0.02, x + 0.095, inner - sign * 0.08)
+        box(cell, "li", x - half, outer - sign * 0.06, x + half, inner)
+        box(cell, "met1", x - 0.125, outer - sign * 0.035, x + 0.125, inner - sign * 0.03)
+        middle = (outer + inner) / 2
+        for index in range(-2, 3):
+            box(cell, "mcon", x - 0.085, middle + index * 0.36 - 0.085,
+                x + 0.085, middle + index * 0.36 + 0.085)
+    return y - 1.05, top + 1.05
 
 
 def place(cell, name, x, y, mirror=False):
@@ -334,7 +358,8 @@ CP_EDGE = 19.7
 
 def cp_mirrors(cell):
     """XP9, XP0, XP1, XP1, XP0, XP9 in halves along one row, and their cascodes above in
-    the same order, each cascode in its own n-well tied to its source."""
+    the same order, each cascode in its own n-well tied to its source. XR1 stands
+    between XP2 and the right half of XP0C."""
     unit_y, cascode_y = 0.6, 12.9
     drain_y, gate_y = unit_y + 9.5, unit_y + 10.35
     lines = {"PS": 11.45, "PB": 11.85, "PR": 12.25}
@@ -400,13 +425,10 @@ def cp_mirrors(cell):
             box(cell, "npc", x_gate - 0.185, cascode_gate_y - 0.185,
                 x_gate + 0.185, cascode_gate_y + 0.185)
 
-        # Take VBP down beside the middle well to the unit gates, and NREF up
+        # Take PBX to the resistor's upper head, and NREF up
         side = 1 if x > 0 else -1
         if source == "PB":
-            wire(cell, "met1", (side * 4.6, top_y), (min(drains, key=abs), top_y))
-            via(cell, side * 4.6, top_y)
-            wire(cell, "met2", (side * 4.6, top_y), (side * 4.6, gate_y))
-            via(cell, side * 4.6, gate_y)
+            wire(cell, "met1", (side * 5.15, top_y), (min(drains, key=abs), top_y))
         elif source == "PR":
             via(cell, sources[1], top_y)
             wire(cell, "met2", (sources[1], top_y), (sources[1], nref_y))
@@ -421,18 +443,40 @@ def cp_mirrors(cell):
     wire(cell, "met1", (-12.045, lines["PR"]), (12.045, lines["PR"]))
     wire(cell, "met1", (-13.68, cascode_gate_y), (13.68, cascode_gate_y))
     wire(cell, "met1", (-13.68, nref_y), (13.68, nref_y))
+
+    # Draw XR1 between the middle well and the right PB well, clear of the tap's
+    # n-diffusion
+    resistor_y = top_y - 5.0
+    bottom, upper = resistor(cell, 5.15, resistor_y, 3.0)
+
+    # Merge the resistor's implant with the well's, because the gap between them
+    # is under the 0.38 um spacing rule
+    box(cell, "psdm", 5.3, resistor_y - 2.21, 5.8, resistor_y + 5.21)
+
+    # Join both PB wells' drains to the upper head
+    wire(cell, "met1", (-5.15, top_y), (-5.15, upper))
+    for x in (-5.15, 5.15):
+        via(cell, x, upper)
+    wire(cell, "met2", (-5.15, upper), (5.15, upper))
+
+    # Take VBP down from the lower head to the unit gates
+    via(cell, 5.15, bottom)
+    wire(cell, "met2", (5.15, bottom), (4.6, bottom), (4.6, gate_y))
+    via(cell, 4.6, gate_y)
     return {"VBP": (-2.04, gate_y), "VBPC": (-1.66, cascode_gate_y),
             "PX": (0.48, top_y), "NREF": (-13.68, nref_y)}
 
 
 def cp_pump(cell, px, nref):
     """The steering gates on the axis, the sink to the left and the dump buffer to the right."""
-    p_y, n_y = 36.15, 38.9
-    p_row, n_row, entry_y, up_y = p_y + 1.0, n_y + 0.5, 38.5, 41.6
+    p_y, p_width, n_width = 36.15, 6, 3
+    n_y = p_y + p_width + 0.75
+    n_top = n_y + n_width
+    p_row, n_row, entry_y, up_y = p_y + 1.0, n_y + 0.5, 38.5, n_top + 1.7
 
     # Draw the steering rows, DUMP, NX, S, PX, DUMP on both
-    contacts, gates = mosfet(cell, "pfet", -1.085, p_y, 2, [END, MID, MID, MID, END])
-    mosfet(cell, "nfet", -1.085, n_y, 1, [END, MID, MID, MID, END])
+    contacts, gates = mosfet(cell, "pfet", -1.085, p_y, p_width, [END, MID, MID, MID, END])
+    mosfet(cell, "nfet", -1.085, n_y, n_width, [END, MID, MID, MID, END])
     dump = contacts[-1]
     for x in contacts:
         for y in (p_row, n_row):
@@ -442,20 +486,20 @@ def cp_pump(cell, px, nref):
 
     # Gate the steering rows. The p-channel gates are contacted below their row and the
     # n-channel ones above theirs, so each control takes a column outside the drains.
-    controls = [(-1.9, gates[0], 35.7, gates[1], n_y + 1.95),
-                (-1.5, gates[1], 35.3, gates[0], n_y + 1.55),
-                (1.5, gates[2], 35.3, gates[3], n_y + 1.55),
-                (1.9, gates[3], 35.7, gates[2], n_y + 1.95)]
+    controls = [(-1.9, gates[0], 35.7, gates[1], n_top + 0.95),
+                (-1.5, gates[1], 35.3, gates[0], n_top + 0.55),
+                (1.5, gates[2], 35.3, gates[3], n_top + 0.55),
+                (1.9, gates[3], 35.7, gates[2], n_top + 0.95)]
     for outside, p_gate, p_track, n_gate, n_track in controls:
         box(cell, "poly", p_gate - 0.075, p_track, p_gate + 0.075, p_y - 0.13)
-        box(cell, "poly", n_gate - 0.075, n_y + 1.13, n_gate + 0.075, n_track)
+        box(cell, "poly", n_gate - 0.075, n_top + 0.13, n_gate + 0.075, n_track)
         for x, y in ((p_gate, p_track), (n_gate, n_track)):
             gate_contact(cell, x, y)
             wire(cell, "met1", (outside, y), (x, y))
             via(cell, outside, y)
         wire(cell, "met2", (outside, p_track), (outside, n_track))
     box(cell, "npc", -0.905, 35.115, 0.905, 35.885)
-    box(cell, "npc", -0.905, n_y + 1.365, 0.905, n_y + 2.135)
+    box(cell, "npc", -0.905, n_top + 0.365, 0.905, n_top + 1.135)
 
     # Bring PX up and NX in, and take S and DUMP up on met3
     wire(cell, "met2", px, (px[0], p_row))
@@ -494,6 +538,7 @@ def cp_pump(cell, px, nref):
     mcon(cell, 12.5, CP_PUMP_VDD)
     box(cell, "nwell", -1.265, CP_PUMP_VDD - 0.2, 12.885, p_y + 2.18)
     box(cell, "nwell", 4.82, CP_PUMP_VDD - 0.2, 12.885, load_y + 5.18)
+    box(cell, "nwell", -1.265, CP_PUMP_VDD - 0.2, 1.265, p_y + p_width + 0.18)
 
     # Draw the pair XN8 and XN9 the same way, XN8 on VR below and XN9 on DUMP above
     pair_y = 42.45
@@ -536,7 +581,7 @@ def cp_pump(cell, px, nref):
         box(cell, "li", x - 0.085, pair_y + 3.5, x + 0.085, CP_VSS + 0.085)
         mcon(cell, x, CP_VSS)
 
-    # Draw XN0 and XN1 as A B B A, every gate on NREF
+    # Draw XN0 and XN1 as A B B A, every gate on NREF and XN0's drains on NB
     sink_y = 45.45
     contacts, gates = mosfet(cell, "nfet", -10.3, sink_y, 2, [END, MID, MID, MID, END], length=1.0)
     box(cell, "poly", -10.3, sink_y - 0.43, gates[-1] + 0.5, sink_y - 0.13)
@@ -544,11 +589,12 @@ def cp_pump(cell, px, nref):
     box(cell, "npc", contacts[0] - 0.185, sink_y - 0.735, contacts[0] + 0.185, sink_y - 0.365)
     for x in (contacts[0], contacts[-1]):
         mcon(cell, x, 46.45)
-    wire(cell, "met1", (contacts[0], sink_y - 0.55), (contacts[0], 46.45))
-    wire(cell, "met1", (nref[0], 46.45), (contacts[-1], 46.45))
-    via(cell, nref[0], 46.45)
-    wire(cell, "met2", nref, (nref[0], 46.45))
+    wire(cell, "met1", (contacts[0], 46.45), (contacts[-1], 46.45))
+    wire(cell, "met1", (nref[0], sink_y - 0.55), (contacts[0], sink_y - 0.55))
+    via(cell, nref[0], sink_y - 0.55)
+    wire(cell, "met2", nref, (nref[0], sink_y - 0.55))
     tap(cell, "ptap", -11.0, sink_y, 2)
+    nb = contacts[0]
     for x in (contacts[1], contacts[3], -11.0):
         box(cell, "li", x - 0.085, sink_y + 1.0, x + 0.085, CP_VSS + 0.085)
         mcon(cell, x, CP_VSS)
@@ -569,15 +615,33 @@ def cp_pump(cell, px, nref):
     via(cell, contacts[2], 43.0)
     wire(cell, "met2", (contacts[2], 43.0), (contacts[2], entry_y))
 
+    # Draw its twin XN0C the same way below the sink, two fingers about NB, and join
+    # its drains to NREF, its source up to NB and its gate to XN2's
+    twin_y = 38.9
+    (nref_left, source, nref_right), twin_gates = mosfet(
+        cell, "nfet", -10.0, twin_y, 5, [END, MID, END], length=0.5)
+    box(cell, "poly", twin_gates[0] - 0.25, twin_y - 0.43, twin_gates[1] + 0.25, twin_y - 0.13)
+    gate_contact(cell, source, twin_y - 0.49)
+    box(cell, "npc", source - 0.185, twin_y - 0.675, source + 0.185, twin_y - 0.305)
+    for x in (nref_left, nref_right):
+        mcon(cell, x, twin_y + 0.5)
+    wire(cell, "met1", (nref[0], twin_y + 0.5), (nref_right, twin_y + 0.5))
+    via(cell, nref[0], twin_y + 0.5)
+    mcon(cell, source, twin_y + 4.5)
+    wire(cell, "met1", (source, twin_y + 4.5), (source, 46.45), (nb, 46.45))
+    wire(cell, "met1", (source, twin_y - 0.49), (contacts[1], twin_y - 0.49),
+         (contacts[1], pair_y - 0.49))
+
     # Widen the bias ports' lone gate contacts to the least first-metal area
     ports = {"VR": (3.5, pair_y - 0.49), "VBN": (gate, pair_y - 0.49),
              "VBNC": (contacts[1], pair_y - 0.49)}
     for x, y in ports.values():
         box(cell, "met1", x - 0.145, y - 0.2, x + 0.145, y + 0.2)
+    ports["S"] = (0, up_y)
     return ports
 
 
-def cp_select(cell):
+def cp_select(cell, s_bottom):
     """The kit row, and above it the low-Vt select, reset, equaliser and park gates,
     mirrored about the axis so that VA and VB see the same devices and wiring."""
     pin = CP_VSS + 1.19
@@ -669,7 +733,7 @@ def cp_select(cell):
         wire(cell, "met2", (x, rows[0]), (x, rows[-1]))
 
     # Land S and DUMP from the pump
-    wire(cell, "met3", (0, 41.6), (0, park_y + 1.0), width=0.3)
+    wire(cell, "met3", (0, s_bottom), (0, park_y + 1.0), width=0.3)
     via2(cell, 0, park_y + 1.0)
     for x in (-1.45, 1.45):
         via2(cell, x, p_row)
@@ -741,7 +805,7 @@ def cp(layout):
     top = layout.create_cell("cp")
     ports = cp_mirrors(top)
     ports.update(cp_pump(top, ports.pop("PX"), ports.pop("NREF")))
-    ports.update(cp_select(top))
+    ports.update(cp_select(top, ports.pop("S")[1]))
     ports.update(cp_capacitors(top, 74.95, ports.pop("top")))
 
     # Join the rails at the edges, ground on the left
