@@ -48,6 +48,7 @@ XLOAD ck 0 0 vdd vdd ckload sky130_fd_sc_hd__inv_2
 
 .control
 * Read the pump's currents over the last 50 ns of each window
+echo bias: pump with VA and VB held at VR
 tran 100p 450n
 meas tran source_a avg i(vma) from=180n to=230n
 meas tran sink_a avg i(vmb) from=400n to=450n
@@ -57,6 +58,7 @@ let pump_match_percent = 100*(sink_a - source_a)/source_a
 print pump_source_ua pump_sink_ua pump_match_percent
 
 * Run the DCO from its enable, and read the tail once the amplitude has settled
+echo bias: DCO from its enable
 alterparam dco_on = 1
 reset
 tran 10p 400n 0 10p
