@@ -63,15 +63,16 @@ calibrate: deps logic gds
 model: deps logic gds
 	signoff sim $(CONFIG) model --corner tt
 
-# Model parameters of every corner, written into tests/cases
+# Model parameters of every corner, written into tests/cases; the corners are
+# independent single-threaded runs, so make -j3 runs them side by side
 CORNERS := tt ss_cold ff_hot
-model-parameters: deps logic gds
-	for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) model --corner $$corner --out $(BUILD)/signoff/model_$$corner || exit 1; \
-	    $(PYTHON) -m meridian_cal.model case $$corner \
-	        $(BUILD)/signoff/model_$$corner/spec/model/$$corner/model_parameters.json \
-	        tests/cases/model_parameters_$$corner.json || exit 1; \
-	done
+model-parameters: $(CORNERS:%=model-parameters-%)
+
+model-parameters-%: deps logic gds
+	signoff sim $(CONFIG) model --corner $* --out $(BUILD)/signoff/model_$*
+	$(PYTHON) -m meridian_cal.model case $* \
+	    $(BUILD)/signoff/model_$*/spec/model/$*/model_parameters.json \
+	    tests/cases/model_parameters_$*.json
 
 # Logic bench and reset test in Icarus
 logic-bench: deps

@@ -1,5 +1,5 @@
 DCO array cells, on and off capacitance at 434 MHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/dco.spice
 .param vdd=1.8
 

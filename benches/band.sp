@@ -1,5 +1,5 @@
 DCO band selection and code span
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/bias.spice
 .include cells/dco.spice
 .include cells/coil.spice

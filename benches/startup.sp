@@ -1,5 +1,5 @@
 DCO start-up from enable
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/bias.spice
 .include cells/dco.spice
 .include cells/coil.spice

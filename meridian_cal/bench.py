@@ -1,18 +1,12 @@
-"""Calibration and ripple benches: band choice, search from reset, short DCO runs.
+"""Runs and decks of the whole circuit: band choice, search from reset, short DCO runs.
 
-Run by signoff as a command bench, once per corner and target:
-
-    python3 -m meridian_cal.bench calibrate
-    python3 -m meridian_cal.bench ripple
-    python3 -m meridian_cal.bench search    (settings ripple_mv and phase_deg)
+The commands that signoff runs are in meridian_cal.commands; this module
+imports neither them nor the model.
 """
 
-import dataclasses
 import math
 import os
 import subprocess
-import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from meridian_cal import measure
@@ -240,94 +234,3 @@ def trial_delta(data, vdd, release):
         measure.crossings(time, div, half_supply, "rise"),
         measure.crossings(time, div, half_supply, "fall"),
         threshold=20e-9)
-
-
-def calibrate(bench):
-    from meridian_cal import blocks, model
-
-    band = bench.choose_band()
-
-    # Run the model's block runs beside the search, in their own folders, and
-    # give the model the search's delta when both are done. The model's code
-    # is compared at the centre target alone, where its row lies.
-    with_model = abs(bench.target_mhz - blocks.TARGET_MHZ) < 1e-6
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        parameters = (pool.submit(blocks.measure_parameters, bench, band, bench.band_code_hz,
-                                  trial=False) if with_model else None)
-        result = bench.search(band)
-        params = (dataclasses.replace(parameters.result(), delta_s=result["delta"])
-                  if with_model else None)
-    code = result["code"]
-    bench.log(f"final code {code}, DONE {1e6 * (result['done'] - result['release']):.3f} us "
-              "after reset release")
-    if not 0 < code < 127:
-        raise measure.MeasureError(f"final code {code} has no neighbour on one side")
-    f_final = bench.dco_frequency(code, half=True, band=band)
-    f_below = bench.dco_frequency(code - 1, half=True, band=band)
-    f_above = bench.dco_frequency(code + 1, half=True, band=band)
-    f_high = bench.dco_frequency(code, half=True, band=band, supply_offset=PUSHING_STEP_V)
-    f_low = bench.dco_frequency(code, half=True, band=band, supply_offset=-PUSHING_STEP_V)
-    target = bench.target_mhz * 1e6
-    bench.log(f"code {code - 1} at {f_below / 1e6:.4f} MHz, code {code + 1} at "
-              f"{f_above / 1e6:.4f} MHz, HALF on")
-    print(f"final_code = {code}")
-    print(f"f_final_mhz = {f_final / 1e6:.4f}")
-    print(f"target_margin_khz = {measure.target_margin(f_below, f_above, target) / 1e3:.2f}")
-    print(f"residual_codes = {measure.residual_codes(f_final, f_below, f_above, target):.3f}")
-    print(f"t_search_us = {1e6 * (result['done'] - result['release']):.4f}")
-    print(f"i_supply_ma = {1e3 * result['current']:.4f}")
-    print(f"pushing_mhz_per_v = {measure.pushing(f_high, f_low, 2 * PUSHING_STEP_V) / 1e6:.3f}")
-    print(f"delta_ns = {1e9 * result['delta']:.3f}")
-    print(f"search_cpu_min = {result['cpu_minutes']:.1f}")
-    if with_model:
-        model_code = model.search(params, target)
-        bench.log(f"model search ends on code {model_code}, the transistors' on code {code}")
-        blocks.report(params)
-        print(f"model_code = {model_code}")
-        print(f"code_error = {measure.code_shift(code, model_code)}")
-
-
-def ripple(bench):
-    band = bench.choose_band()
-    phase = float(os.environ.get("SIGNOFF_PHASE_DEG", RIPPLE_PHASE_DEG))
-
-    # Run the clean and the rippled search side by side, each in its own folder
-    # and its own single-threaded ngspice, so that the bench takes one search's time.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        clean, rippled = pool.map(lambda level: bench.search(band, ripple=level, phase_deg=phase),
-                                  (0.0, RIPPLE_V))
-    bench.log(f"clean code {clean['code']}, rippled code {rippled['code']}")
-    print(f"code_shift = {measure.code_shift(clean['code'], rippled['code'])}")
-
-
-def search(bench):
-    """One search, with the ripple, its phase and its period in REF periods
-    (default 1) given by the run's settings."""
-    band = bench.choose_band()
-    level = float(environment("SIGNOFF_RIPPLE_MV")) * 1e-3
-    phase = float(environment("SIGNOFF_PHASE_DEG"))
-    periods = float(os.environ.get("SIGNOFF_RIPPLE_PERIODS", "1"))
-    if periods <= 0:
-        raise measure.MeasureError(f"ripple period of {periods} REF periods")
-    tref = 128 / (bench.target_mhz * 1e6)
-    result = bench.search(band, ripple=level, phase_deg=phase,
-                          ripple_period=None if periods == 1 else periods * tref)
-    print(f"final_code = {result['code']}")
-    print(f"t_search_us = {1e6 * (result['done'] - result['release']):.4f}")
-
-
-def main(argv):
-    benches = {"calibrate": calibrate, "ripple": ripple, "search": search}
-    if len(argv) != 2 or argv[1] not in benches:
-        print(f"usage: python3 -m meridian_cal.bench {'|'.join(benches)}", file=sys.stderr)
-        return 2
-    try:
-        benches[argv[1]](Bench())
-    except measure.MeasureError as error:
-        print(f"meridian: failed: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

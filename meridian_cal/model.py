@@ -1,8 +1,10 @@
-"""Model of the calibration's errors and noise.
+"""Model of the calibration's errors and noise, as equations.
 
-    python3 -m meridian_cal.model    (a command bench, through signoff)
+It imports no bench. The model bench that measures its parameters is in
+meridian_cal.commands; this module's command only turns a bench's parameter
+file into a test case:
 
-The command also writes its parameters to model_parameters.json in its run folder.
+    python3 -m meridian_cal.model case CORNER SOURCE DESTINATION
 """
 
 import json
@@ -330,50 +332,16 @@ def commit_name():
 
 
 def main(argv):
-    from meridian_cal import blocks
-    from meridian_cal.bench import Bench
-
-    if len(argv) == 5 and argv[1] == "case":
-        try:
-            write_case(argv[2], argv[3], argv[4], commit_name())
-        except measure.MeasureError as error:
-            print(f"meridian: failed: {error}", file=sys.stderr)
-            return 1
-        print(f"meridian: wrote {argv[4]}")
-        return 0
-    if len(argv) != 1:
-        print("usage: python3 -m meridian_cal.model [case CORNER SOURCE DESTINATION]",
+    if len(argv) != 5 or argv[1] != "case":
+        print("usage: python3 -m meridian_cal.model case CORNER SOURCE DESTINATION",
               file=sys.stderr)
         return 2
     try:
-        bench = Bench(search=False)
-        bench.target_mhz = blocks.TARGET_MHZ
-        bench.need_logic()
-        band = bench.choose_band()
-        params = blocks.measure_parameters(bench, band, bench.band_code_hz)
-        blocks.report(params)
-        target = blocks.TARGET_MHZ * 1e6
-        code = search(params, target)
-        values = residuals(params, target)
-        bench.log(f"model search at {blocks.TARGET_MHZ} MHz ends on code {code}")
-        bench.log(f"residual over {DRAWS} draws: mean {np.mean(values) / 1e3:.1f} kHz, "
-                  f"largest {np.max(np.abs(values)) / 1e3:.1f} kHz")
-        ratios = carry_ratios(params)
-        bench.log("carry steps over their neighbours' mean: "
-                  + ", ".join(f"{ratio:.3f}" for ratio in ratios))
-        worst_band, worst_target = band_percentile_99(params)
-        bench.log(f"worst 99th percentile across the band at {worst_target / 1e6:.3f} MHz")
-        print(f"model_code = {code}")
-        print(f"carry_step_min_khz = {min(carry_steps(params)) / 1e3:.2f}")
-        print(f"carry_step_deviation = {max(abs(ratio - 1) for ratio in ratios):.4f}")
-        print(f"residual_p99_khz = {percentile_99(values) / 1e3:.2f}")
-        print(f"residual_p99_band_khz = {worst_band / 1e3:.2f}")
-        written = bench.folder / "model_parameters.json"
-        params.save(written, note=f"Written by python3 -m meridian_cal.model at {bench.corner}.")
-        bench.log(f"wrote {written}")
+        write_case(argv[2], argv[3], argv[4], commit_name())
     except measure.MeasureError as error:
         print(f"meridian: failed: {error}", file=sys.stderr)
         return 1
+    print(f"meridian: wrote {argv[4]}")
     return 0
 
 

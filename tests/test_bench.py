@@ -25,8 +25,26 @@ def test_bench_needs_the_verilated_library(monkeypatch, tmp_path):
 
 
 def test_main_reports_usage():
-    assert bench.main(["bench"]) == 2
-    assert bench.main(["bench", "nokit"]) == 2
+    from meridian_cal import commands
+    assert commands.main(["commands"]) == 2
+    assert commands.main(["commands", "nokit"]) == 2
+
+
+def imports(module):
+    import subprocess
+    import sys
+    probe = (f"import sys; import {module}; "
+             "print(' '.join(name for name in sys.modules if name.startswith('meridian_cal.')))")
+    return set(subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True,
+                              check=True).stdout.split())
+
+
+def test_layers_import_downwards():
+    above = {"meridian_cal.bench", "meridian_cal.blocks", "meridian_cal.commands"}
+    assert not imports("meridian_cal.model") & above
+    assert not imports("meridian_cal.bench") & {"meridian_cal.model", "meridian_cal.blocks",
+                                                "meridian_cal.commands"}
+    assert "meridian_cal.commands" not in imports("meridian_cal.blocks")
 
 
 TREF = 295e-9
