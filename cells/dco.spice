@@ -95,7 +95,8 @@ CWCK CK VSS 5f
 * whole width and evaluated at the finger's.
 .subckt dco_switch PP PN C VDD VSS units=1
 XS PP C PN VSS sky130_fd_pr__nfet_01v8 w={0.5*units} l=0.15 ad={0.145*units} as={0.145*units} pd={1.58*units} ps={1.58*units}
-XI C VSS VSS VDD VDD CB sky130_fd_sc_hd__inv_1
+XIP CB C VDD VDD sky130_fd_pr__pfet_01v8 w={0.42+0.1*units} l=0.15 ad={0.12+0.029*units} as={0.12+0.029*units} pd={1.42+0.2*units} ps={1.42+0.2*units} $ charges both plates, 24 fF a unit, to 0.9 V in about 3 ns at ss_cold
+XIN CB C VSS VSS sky130_fd_pr__nfet_01v8 w={0.42+0.05*units} l=0.15 ad={0.12+0.0145*units} as={0.12+0.0145*units} pd={1.42+0.1*units} ps={1.42+0.1*units} $ half the PMOS, the switch itself joins the plates
 XR CB CBR VSS sky130_fd_pr__res_high_po w={0.35*units} l=95 $ about 100 k a unit
 XBP PP VDD CBR VSS sky130_fd_pr__nfet_01v8 w={0.42*units} l=0.15 ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units}
 XBN PN VDD CBR VSS sky130_fd_pr__nfet_01v8 w={0.42*units} l=0.15 ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units}
