@@ -8,7 +8,7 @@ PYTHON    ?= python3
 
 .PHONY: all deps logic gds layout-plot test check signoff calibrate sweep review review-threshold \
         review-saturation review-sign review-duty review-solver review-split review-rounding review-cpu \
-        crossings ripple-phases review-phases review-ripple-half model model-parameters flow logic-bench plots clean
+        crossings ripple-phases review-phases review-ripple-half review-warp model model-parameters flow logic-bench plots clean
 
 all: logic
 
@@ -114,6 +114,10 @@ ripple-phases review-phases: logic gds
 # Rippled searches at half REF's frequency at tt and ss_cold, recorded in doc/records
 review-ripple-half: logic gds
 	$(PYTHON) -m meridian_cal.review ripple_half
+
+# The DCO at the search's step and pre-warp against settled runs, every corner
+review-warp: deps
+	$(PYTHON) -m meridian_cal.review warp
 
 # SPLIT_RUN=folder of a sign-off run reads its mismatch samples instead of running them
 review-split: logic gds

@@ -24,6 +24,7 @@ RIPPLE_PHASE_DEG = 45
 REF_FIRST_FALL_S = 10e-9
 # Every DCO run settles over its first half and is measured over its second
 DCO_RUN_S = 260e-9
+DCO_STEP_S = 2e-12
 SEARCH_STOP_MARGIN_S = 100e-9
 SEARCH_STEP_S = 15e-12
 # The first trial's release follows reset release by two reference periods,
@@ -103,12 +104,18 @@ class Bench:
                 raise measure.MeasureError(f"{folder.name}: {line.strip()}")
         return usage.ru_utime + usage.ru_stime
 
-    def dco_frequency(self, code, half, band, supply_offset=0.0, run=DCO_RUN_S):
-        """Frequency in Hz of the DCO alone at one code, from a short run."""
+    def dco_frequency(self, code, half, band, supply_offset=0.0, run=DCO_RUN_S,
+                      step=DCO_STEP_S, warp=1.0):
+        """Frequency in Hz of the DCO alone at one code, from a short run.
+
+        The run settles over its first half and is measured over its second.
+        """
         bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(7)}
         params = dict(bits, half=int(half), band_b1=(band >> 1) & 1, band_b0=band & 1,
-                      supply_offset=supply_offset, tstop=run)
+                      supply_offset=supply_offset, tstop=run, tstep=step, warp=warp)
         name = f"dco_b{band}_c{code:03d}_h{int(half)}_s{round(supply_offset * 1e3):+d}"
+        if run != DCO_RUN_S or step != DCO_STEP_S or warp != 1.0:
+            name += f"_r{round(run * 1e9)}_t{round(step * 1e12)}_w{warp:.6f}"
         folder = self.compose("benches/dco_short.sp", name, params)
         self.simulate(folder)
         data = measure.read_table(folder / "dco.dat")

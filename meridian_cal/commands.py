@@ -4,6 +4,7 @@
     python3 -m meridian_cal.commands ripple
     python3 -m meridian_cal.commands search    (settings ripple_mv and phase_deg)
     python3 -m meridian_cal.commands model     (block runs, then the model's draws)
+    python3 -m meridian_cal.commands warp      (the DCO at the search's step against a settled run)
 
 The model is equations (meridian_cal.model), the runs and decks lie below
 these commands (meridian_cal.bench, meridian_cal.blocks), and nothing below
@@ -18,8 +19,11 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from meridian_cal import blocks, measure, model
-from meridian_cal.bench import (PUSHING_STEP_V, RIPPLE_PHASE_DEG, RIPPLE_V, Bench,
-                                environment)
+from meridian_cal.bench import (BAND_CODE, DCO_RUN_S, PUSHING_STEP_V, RIPPLE_PHASE_DEG,
+                                RIPPLE_V, SEARCH_STEP_S, Bench, coil_warp, environment)
+
+# A settled run is twice the standard run, measured over its second half
+SETTLED_RUN_S = 2 * DCO_RUN_S
 
 
 def calibrate(bench):
@@ -94,6 +98,25 @@ def search(bench):
     print(f"t_search_us = {1e6 * (result['done'] - result['release']):.4f}")
 
 
+def warp(bench):
+    """The DCO at code 64 of the chosen band as the search integrates it, against settled runs.
+
+    The search runs at a 15 ps step with its coil pre-warped; the judging runs
+    at 2 ps with the coil as drawn. All four runs hold HALF off.
+    """
+    target = float(environment("SIGNOFF_TARGET_MHZ")) * 1e6
+    band = bench.choose_band()
+    settled = bench.dco_frequency(BAND_CODE, half=False, band=band, run=SETTLED_RUN_S)
+    standard = bench.band_code_hz
+    at_step = bench.dco_frequency(BAND_CODE, half=False, band=band, step=SEARCH_STEP_S,
+                                  warp=coil_warp(target, SEARCH_STEP_S))
+    unwarped = bench.dco_frequency(BAND_CODE, half=False, band=band, step=SEARCH_STEP_S)
+    print(f"f_settled_mhz = {settled / 1e6:.4f}")
+    print(f"settle_error_khz = {(standard - settled) / 1e3:.2f}")
+    print(f"search_step_error_khz = {(at_step - settled) / 1e3:.2f}")
+    print(f"unwarped_error_khz = {(unwarped - settled) / 1e3:.2f}")
+
+
 def model_bench():
     """Block runs at the corner, the first trial's delta, then the model's draws."""
     try:
@@ -130,14 +153,15 @@ def model_bench():
 
 
 def main(argv):
-    benches = {"calibrate": calibrate, "ripple": ripple, "search": search, "model": None}
+    benches = {"calibrate": calibrate, "ripple": ripple, "search": search, "warp": warp,
+               "model": None}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m meridian_cal.commands {'|'.join(benches)}", file=sys.stderr)
         return 2
     if argv[1] == "model":
         return model_bench()
     try:
-        benches[argv[1]](Bench())
+        benches[argv[1]](Bench(search=argv[1] != "warp"))
     except measure.MeasureError as error:
         print(f"meridian: failed: {error}", file=sys.stderr)
         return 1

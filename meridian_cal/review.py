@@ -484,10 +484,23 @@ def ripple_half():
     return status
 
 
+def warp():
+    """The DCO at the search's step and pre-warp, and at the standard run, against settled runs."""
+    cases = [(f"warp {corner}", corner, "target_mhz=433.92") for corner in CORNERS]
+    results = run_cases("warp", cases)
+    names = ["f_settled_mhz", "settle_error_khz", "search_step_error_khz", "unwarped_error_khz"]
+    lines = [line for label, run in results for line in report(label, run, names)]
+    record("warp", "DCO at code 64 of the chosen band, HALF off: a 520 ns run at 2 ps (settled), "
+           "the model's 260 ns run at 2 ps, and 260 ns runs at the search's 15 ps step with "
+           "and without the coil's pre-warp for 433.92 MHz; errors against the settled run",
+           lines)
+    return 0 if all(passed(run, names) for _, run in results) else 1
+
+
 def main(argv):
     runs = {"threshold": threshold, "saturation": saturation, "sign": sign, "duty": duty,
             "solver": solver, "split": split, "rounding": rounding, "cpu": cpu,
-            "phases": phases, "ripple_half": ripple_half}
+            "phases": phases, "ripple_half": ripple_half, "warp": warp}
     if not (len(argv) == 2 and argv[1] in runs or len(argv) == 3 and argv[1] == "split"):
         print(f"usage: python3 -m meridian_cal.review {'|'.join(runs)}, or split RUN_FOLDER",
               file=sys.stderr)
