@@ -8,7 +8,7 @@ PYTHON    ?= python3
 
 .PHONY: all deps logic gds layout-plot test check signoff calibrate sweep review review-threshold \
         review-saturation review-sign review-duty review-solver review-split review-rounding review-cpu \
-        crossings ripple-phases review-phases review-ripple-half review-warp model model-parameters flow logic-bench plots clean
+        crossings ripple-phases review-phases review-ripple-half review-warp model model-parameters flow logic-bench search-record plots clean
 
 all: logic
 
@@ -82,14 +82,20 @@ logic-bench: deps
 flow:
 	signoff sim $(CONFIG) flow --corner tt
 
-# Datasheet plots in doc/plots; SEARCH_RUN is a search run's folder, and
-# SIGNOFF_RUN a sign-off run's folder with the threshold row's samples
+# A search run's events into doc/records/search_tt.csv; SEARCH_RUN is the
+# search's folder in a calibrate run at tt and 433.92 MHz
+search-record: deps
+	$(PYTHON) -m meridian_cal.plots record $(SEARCH_RUN)
+
+# Datasheet plots in doc/plots; SIGNOFF_RUN is a sign-off run's folder with
+# the threshold row's samples
 SIGNOFF_RUN ?= build/signoff/meridian_cal
 plots: deps
 	$(PYTHON) -m meridian_cal.plots threshold $(SIGNOFF_RUN)
 	$(PYTHON) -m meridian_cal.plots residual tests/cases/model_parameters_tt.json
 	$(PYTHON) -m meridian_cal.plots ripple_phases doc/records/review_phases.txt
-	$(PYTHON) -m meridian_cal.plots search $(SEARCH_RUN)
+	$(PYTHON) -m meridian_cal.plots search doc/records/search_tt.csv
+	$(PYTHON) -m meridian_cal.plots pins doc/records/search_tt.csv
 
 # Sweep of all 128 codes at typical, recorded in doc/records and doc/plots
 sweep: deps

@@ -29,6 +29,7 @@ def search_data():
     time = np.arange(0, 700 * NS, 0.05 * NS)
     bits = {6: [], 5: [270 * NS, 570 * NS], 4: [570 * NS]}
     data = {"time": time, "v(rst_n)": logic(time, [20 * NS]),
+            "v(ref)": logic(time, [10 * NS + 150 * NS * k for k in range(5)], high=True),
             "v(done)": logic(time, [600 * NS]), "v(half)": logic(time, [600 * NS]),
             "v(xdut.hold)": logic(time, [100 * NS, 300 * NS, 400 * NS], high=True),
             "v(xdut.comp_clk)": logic(time, [5 * NS, 8 * NS, 200 * NS, 270 * NS,
@@ -104,6 +105,33 @@ def test_read_search_round_trip_and_failures(tmp_path):
 
     with pytest.raises(MeasureError, match="no such file"):
         plots.read_search(tmp_path / "absent")
+
+
+def test_search_record_known_answer_and_failures(tmp_path):
+    write_table(tmp_path / "search.dat", search_data())
+    record = tmp_path / "search.csv"
+    plots.record_search(tmp_path, record, "abc1234")
+    events = plots.read_record(record)
+    # REF falls at 10 and 310 ns, a 300 ns period; release at 20 ns
+    assert events["ref_period"][0] == pytest.approx([0.3, -0.01], abs=1e-4)
+    assert [code for _, code in events["code"]] == [64, 96, 80]
+    assert events["code"][1][0] == pytest.approx(0.25, abs=0.003)
+    assert [row[1] for row in events["decision"]] == [64, 96]
+    assert events["decision"][0][2] == pytest.approx(5.0, abs=0.01)
+    assert events["decision"][1][2] == pytest.approx(-3.0, abs=0.01)
+    assert events["done"][0][0] == pytest.approx(0.58, abs=1e-3)
+    assert "abc1234" in record.read_text()
+
+    text = record.read_text()
+    record.write_text(text.replace("half,", "half,garbled"))
+    with pytest.raises(MeasureError, match="unparsed"):
+        plots.read_record(record)
+    record.write_text("\n".join(line for line in text.splitlines()
+                                if not line.startswith("done")))
+    with pytest.raises(MeasureError, match="no done"):
+        plots.read_record(record)
+    with pytest.raises(MeasureError):
+        plots.read_record(tmp_path / "absent.csv")
 
 
 RECORD = """\
