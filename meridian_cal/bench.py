@@ -22,9 +22,11 @@ RIPPLE_V = 0.05
 # (doc/records/review_phases.txt), so the worst is the first of them.
 RIPPLE_PHASE_DEG = 45
 REF_FIRST_FALL_S = 10e-9
-# Every DCO run settles over its first half and is measured over its second
+# Every DCO run settles over its first half and is measured over its second.
+# Its 5 ps step with the coil pre-warped reads within a few kHz of a 2 ps run
+# at a sixth of the CPU time (make review-warp).
 DCO_RUN_S = 260e-9
-DCO_STEP_S = 2e-12
+DCO_STEP_S = 5e-12
 SEARCH_STOP_MARGIN_S = 100e-9
 SEARCH_STEP_S = 15e-12
 # The first trial's release follows reset release by two reference periods,
@@ -105,18 +107,23 @@ class Bench:
         return usage.ru_utime + usage.ru_stime
 
     def dco_frequency(self, code, half, band, supply_offset=0.0, run=DCO_RUN_S,
-                      step=DCO_STEP_S, warp=1.0):
+                      step=DCO_STEP_S, warp=None):
         """Frequency in Hz of the DCO alone at one code, from a short run.
 
         The run settles over its first half and is measured over its second.
+        Its coil is pre-warped for the step at the band's centre, as the
+        search's is, unless warp is given (1.0 for the coil as drawn).
         """
         bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(7)}
+        standard = run == DCO_RUN_S and step == DCO_STEP_S and warp is None
+        if warp is None:
+            warp = coil_warp(BAND_CENTRE_MHZ * 1e6, step)
         params = dict(bits, half=int(half), band_b1=(band >> 1) & 1, band_b0=band & 1,
                       supply_offset=supply_offset, tstop=run, tstep=step, warp=warp)
         name = f"dco_b{band}_c{code:03d}_h{int(half)}_s{round(supply_offset * 1e3):+d}"
-        if run != DCO_RUN_S or step != DCO_STEP_S or warp != 1.0:
+        if not standard:
             name += f"_r{round(run * 1e9)}_t{round(step * 1e12)}_w{warp:.6f}"
-        folder = self.compose("benches/dco_short.sp", name, params)
+        folder = self.compose("benches/dco_run.sp", name, params)
         self.simulate(folder)
         data = measure.read_table(folder / "dco.dat")
         return measure.frequency(data["time"], data["vd"], start=run / 2)

@@ -20,10 +20,12 @@ import numpy as np
 
 from meridian_cal import blocks, measure, model
 from meridian_cal.bench import (BAND_CODE, DCO_RUN_S, PUSHING_STEP_V, RIPPLE_PHASE_DEG,
-                                RIPPLE_V, SEARCH_STEP_S, Bench, coil_warp, environment)
+                                RIPPLE_V, SEARCH_STEP_S, Bench, environment)
 
-# A settled run is twice the standard run, measured over its second half
+# A settled run is twice the standard run, measured over its second half, at a
+# 2 ps step whose trapezoidal error is about 1 kHz
 SETTLED_RUN_S = 2 * DCO_RUN_S
+SETTLED_STEP_S = 2e-12
 
 
 def calibrate(bench):
@@ -99,21 +101,23 @@ def search(bench):
 
 
 def warp(bench):
-    """The DCO at code 64 of the chosen band as the search integrates it, against settled runs.
+    """The DCO at code 64 of the chosen band as the search and the judging runs integrate it.
 
-    The search runs at a 15 ps step with its coil pre-warped; the judging runs
-    at 2 ps with the coil as drawn. All four runs hold HALF off.
+    The reference is a settled run: twice as long, at a 2 ps step, with the
+    coil as drawn. The search runs at 15 ps, the judging runs (the band
+    choice, the model's and the final code's) at 5 ps, each with the coil
+    pre-warped for 433.92 MHz. All runs hold HALF off.
     """
-    target = float(environment("SIGNOFF_TARGET_MHZ")) * 1e6
     band = bench.choose_band()
-    settled = bench.dco_frequency(BAND_CODE, half=False, band=band, run=SETTLED_RUN_S)
+    settled = bench.dco_frequency(BAND_CODE, half=False, band=band, run=SETTLED_RUN_S,
+                                  step=SETTLED_STEP_S, warp=1.0)
     standard = bench.band_code_hz
-    at_step = bench.dco_frequency(BAND_CODE, half=False, band=band, step=SEARCH_STEP_S,
-                                  warp=coil_warp(target, SEARCH_STEP_S))
-    unwarped = bench.dco_frequency(BAND_CODE, half=False, band=band, step=SEARCH_STEP_S)
+    at_search = bench.dco_frequency(BAND_CODE, half=False, band=band, step=SEARCH_STEP_S)
+    unwarped = bench.dco_frequency(BAND_CODE, half=False, band=band, step=SEARCH_STEP_S,
+                                   warp=1.0)
     print(f"f_settled_mhz = {settled / 1e6:.4f}")
-    print(f"settle_error_khz = {(standard - settled) / 1e3:.2f}")
-    print(f"search_step_error_khz = {(at_step - settled) / 1e3:.2f}")
+    print(f"judging_error_khz = {(standard - settled) / 1e3:.2f}")
+    print(f"search_step_error_khz = {(at_search - settled) / 1e3:.2f}")
     print(f"unwarped_error_khz = {(unwarped - settled) / 1e3:.2f}")
 
 

@@ -486,13 +486,14 @@ def ripple_half():
 
 def warp():
     """The DCO at the search's step and pre-warp, and at the standard run, against settled runs."""
-    cases = [(f"warp {corner}", corner, "target_mhz=433.92") for corner in CORNERS]
+    cases = [(f"warp {corner}", corner, None) for corner in CORNERS]
     results = run_cases("warp", cases)
-    names = ["f_settled_mhz", "settle_error_khz", "search_step_error_khz", "unwarped_error_khz"]
+    names = ["f_settled_mhz", "judging_error_khz", "search_step_error_khz", "unwarped_error_khz"]
     lines = [line for label, run in results for line in report(label, run, names)]
-    record("warp", "DCO at code 64 of the chosen band, HALF off: a 520 ns run at 2 ps (settled), "
-           "the model's 260 ns run at 2 ps, and 260 ns runs at the search's 15 ps step with "
-           "and without the coil's pre-warp for 433.92 MHz; errors against the settled run",
+    record("warp", "DCO at code 64 of the chosen band, HALF off: a 520 ns run at 2 ps with the "
+           "coil as drawn (settled), the judging runs' 260 ns at 5 ps, and 260 ns runs at the "
+           "search's 15 ps step, each with the coil pre-warped for 433.92 MHz, and 260 ns at "
+           "15 ps unwarped; errors against the settled run",
            lines)
     return 0 if all(passed(run, names) for _, run in results) else 1
 
