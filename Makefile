@@ -8,7 +8,7 @@ PYTHON    ?= python3
 
 .PHONY: all deps logic gds layout-plot test check signoff calibrate sweep review review-threshold \
         review-saturation review-sign review-duty review-solver review-split review-rounding review-cpu \
-        crossings ripple-phases review-phases review-ripple-half review-warp model model-parameters flow logic-bench search-record plots clean
+        crossings ripple-phases review-phases review-ripple-half review-warp review-bias model model-parameters flow logic-bench search-record plots clean
 
 all: logic
 
@@ -120,6 +120,10 @@ ripple-phases review-phases: logic gds
 # Rippled searches at half REF's frequency at tt and ss_cold, recorded in doc/records
 review-ripple-half: logic gds
 	$(PYTHON) -m meridian_cal.review ripple_half
+
+# Pump and DCO tail currents and IBIAS's voltage, every corner
+review-bias: deps
+	$(PYTHON) -m meridian_cal.review bias
 
 # The DCO at the search's step and pre-warp against settled runs, every corner
 review-warp: deps

@@ -44,7 +44,7 @@ XCOIL tankp tankn coil
 XLOAD ck 0 0 vdd vdd ckload sky130_fd_sc_hd__inv_2
 
 .option klu
-.save i(vma) i(vmb) i(vdco) @m.xdco.xmt.msky130_fd_pr__nfet_01v8[id]
+.save i(vma) i(vmb) i(vdco) v(ibias) @m.xdco.xmt.msky130_fd_pr__nfet_01v8[id]
 
 .control
 * Read the pump's currents over the last 50 ns of each window
@@ -55,7 +55,9 @@ meas tran sink_a avg i(vmb) from=400n to=450n
 let pump_source_ua = source_a*1e6
 let pump_sink_ua = sink_a*1e6
 let pump_match_percent = 100*(sink_a - source_a)/source_a
-print pump_source_ua pump_sink_ua pump_match_percent
+* IBIAS's pin voltage, which the current source must leave room for
+meas tran ibias_v avg v(ibias) from=180n to=230n
+print pump_source_ua pump_sink_ua pump_match_percent ibias_v
 
 * Run the DCO from its enable, and read the tail once the amplitude has settled
 echo bias: DCO from its enable

@@ -484,6 +484,18 @@ def ripple_half():
     return status
 
 
+def bias():
+    """The pump's currents, IBIAS's pin voltage and the DCO's tail at every corner."""
+    results = run_cases("bias", [(f"bias {corner}", corner, None) for corner in CORNERS])
+    names = ["pump_source_ua", "pump_sink_ua", "pump_match_percent", "ibias_v", "dco_tail_ma",
+             "dco_supply_ma"]
+    lines = [line for label, run in results for line in report(label, run, names)]
+    record("bias", "Pump source and sink currents with VA and VB held at VR, IBIAS's pin "
+           "voltage at 100 uA, and the DCO's tail and supply current at code 64 of band 01",
+           lines)
+    return 0 if all(passed(run, names) for _, run in results) else 1
+
+
 def warp():
     """The DCO at the search's step and pre-warp, and at the standard run, against settled runs."""
     cases = [(f"warp {corner}", corner, None) for corner in CORNERS]
@@ -501,7 +513,8 @@ def warp():
 def main(argv):
     runs = {"threshold": threshold, "saturation": saturation, "sign": sign, "duty": duty,
             "solver": solver, "split": split, "rounding": rounding, "cpu": cpu,
-            "phases": phases, "ripple_half": ripple_half, "warp": warp}
+            "phases": phases, "ripple_half": ripple_half, "warp": warp,
+            "bias": bias}
     if not (len(argv) == 2 and argv[1] in runs or len(argv) == 3 and argv[1] == "split"):
         print(f"usage: python3 -m meridian_cal.review {'|'.join(runs)}, or split RUN_FOLDER",
               file=sys.stderr)
