@@ -27,7 +27,7 @@ XB0 b0n 0 0 vdd vdd b0 sky130_fd_sc_hd__inv_1
 * tank's exp(j w h) to a step of phase 2 atan(w h/2), so the tank runs at
 * (2/h) atan(w0 h/2) and not w0 = 1/sqrt(LC). With L scaled by
 * warp = ((w h/2)/tan(w h/2))^2, w the target's angular frequency, the
-* integrated tank runs at w, 61 kHz higher than unwarped at 15 ps and 433.92 MHz.
+* integrated tank runs at w, 108 kHz higher than unwarped at 20 ps and 433.92 MHz.
 .model meridian_logic d_cosim (simulation="$ROOT/build/meridian_logic.so" delay=10e-12)
 XDUT vdd 0 rst_n ref ibias b1 b0 code6 code5 code4 code3 code2 code1 code0 half done tankp tankn
 + meridian_cal warp={warp}
@@ -40,10 +40,10 @@ XLD done 0 0 vdd vdd ncd sky130_fd_sc_hd__inv_1
 * bypass is left off: with it the pump's charge drifted, and the threshold
 * bench at these settings read 25 to 113 ps from its settled figure. Without
 * bypass the threshold bench reads its settled figure at 15 and 20 ps steps
-* (make review-solver), and did at 10 ps. The 15 ps step costs the LC tank
-* a trapezoidal frequency error of (w h)^2/12, 61 kHz low, against 27 kHz
-* at 10 ps and 108 kHz at 20 ps, and takes two thirds of the time points of
-* a 10 ps step. The coil's pre-warp above takes the tank's error out.
+* (make review-solver), and did at 10 ps. The step, 20 ps (tstep, from
+* meridian_cal/bench.py), takes half the time points of a 10 ps step. It costs
+* the LC tank a trapezoidal frequency error of (w h)^2/12, 108 kHz low,
+* against 27 kHz at 10 ps, which the coil's pre-warp above takes out.
 .option klu vntol=1e-5 abstol=1e-10
 .save v(ref) v(rst_n) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
 + v(xdut.refd) v(xdut.div) v(xdut.hold) i(vsup) v(xdut.va) v(xdut.vb) v(xdut.comp_clk)

@@ -28,7 +28,10 @@ REF_FIRST_FALL_S = 10e-9
 DCO_RUN_S = 260e-9
 DCO_STEP_S = 5e-12
 SEARCH_STOP_MARGIN_S = 100e-9
-SEARCH_STEP_S = 15e-12
+# The search's fixed step. The threshold bench reads its settled figure at the
+# search's solver settings at 15 and 20 ps (make review-solver), and the coil's
+# pre-warp takes out the tank's trapezoidal error (make review-warp).
+SEARCH_STEP_S = 20e-12
 # The first trial's release follows reset release by two reference periods,
 # and its rising pair comes one period after that.
 FIRST_TRIAL_PERIODS = 4.0

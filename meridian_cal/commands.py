@@ -104,7 +104,7 @@ def warp(bench):
     """The DCO at code 64 of the chosen band as the search and the judging runs integrate it.
 
     The reference is a settled run: twice as long, at a 2 ps step, with the
-    coil as drawn. The search runs at 15 ps, the judging runs (the band
+    coil as drawn. The search runs at 20 ps, the judging runs (the band
     choice, the model's and the final code's) at 5 ps, each with the coil
     pre-warped for 433.92 MHz. All runs hold HALF off.
     """

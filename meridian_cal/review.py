@@ -504,8 +504,8 @@ def warp():
     lines = [line for label, run in results for line in report(label, run, names)]
     record("warp", "DCO at code 64 of the chosen band, HALF off: a 520 ns run at 2 ps with the "
            "coil as drawn (settled), the judging runs' 260 ns at 5 ps, and 260 ns runs at the "
-           "search's 15 ps step, each with the coil pre-warped for 433.92 MHz, and 260 ns at "
-           "15 ps unwarped; errors against the settled run",
+           "search's 20 ps step, each with the coil pre-warped for 433.92 MHz, and 260 ns at "
+           "20 ps unwarped; errors against the settled run",
            lines)
     return 0 if all(passed(run, names) for _, run in results) else 1
 
