@@ -3,22 +3,28 @@ meridian-cal datasheet
 
 meridian-cal is a 433.92 MHz carrier source for the OOK transmitter of a
 wearable sensor chip on SKY130. It contains a complementary LC DCO with a
-7-bit binary MIM array, and calibrates that array against a divided crystal
-reference by itself after every reset. The calibration is a successive
-approximation search on period differences: the DCO divided by 128 is
-compared, period against period, with the reference, and a time-to-voltage
-converter turns the difference into a voltage that a comparator weighs. The
-search leaves the DCO on the code nearest the reference, within one code of
-330 kHz, about 6.6 us after reset release. You keep the code for as long as
-the part transmits, and start a new calibration with a new reset.
+7-bit binary array of unit MIM cells and a half-LSB cell, and calibrates that
+array against a divided crystal reference by itself after every reset. The
+calibration is a successive approximation search on period differences: the
+DCO divided by 128 is compared, period against period, with the reference,
+and a time-to-voltage converter turns the difference into a voltage that a
+comparator weighs. DONE rises 6.63 us after reset release at 433.92 MHz. The
+search's trials run with the half-LSB cell off and HALF is switched on with
+DONE, so the search rounds to the nearer of two codes. What it leaves is
+measured by residual_codes, the final frequency minus the target in steps of
+the final code, and by the model's residual over 1,000 drawn parts (Results).
+You keep the code for as long as the part transmits, and start a new
+calibration with a new reset.
 
 .. image:: plots/tuning_tt.png
-   :alt: Tuning curve at tt
+   :alt: Tuning curve and step at tt
 
 The tuning curve above is the DCO alone at every code of the selected band at
-tt (``make sweep``, schematic). The array is binary, but its three low bits
-carry fixed parasitics that do not scale, so the step runs from 178 to
-584 kHz and grows at every eighth code.
+tt, with HALF on, and below it the step from each code to the next
+(``make sweep``, schematic, ``doc/records/sweep_tt.csv``). Bit k of the array
+is 2^k unit cells, each a 3.11 um MIM pair on its share of one switch, so the
+weights stay binary at every corner. The step falls slowly with the code,
+because the frequency goes as the inverse square root of the capacitance.
 
 Pins
 ----
@@ -40,15 +46,15 @@ Pins
    * - REF
      - in
      - Reference, the target frequency divided by 128 (3.39 MHz for
-       433.92 MHz), a square wave at the core supply
+       433.92 MHz), a square wave at the core supply (see REF below)
    * - IBIAS
      - in
-     - 100 uA bias current into the pin
+     - 100 uA bias current into the pin (see IBIAS below)
    * - B1, B0
      - in
-     - Band bits. Each adds a fixed capacitor (B0 about 24 MHz, B1 about
-       48 MHz). Set them once per corner so that the targets lie at least
-       eight codes inside the array's range.
+     - Band bits. Each adds a fixed capacitor on a switch of the array's kind
+       (B0 about 24 MHz, B1 about 45 MHz at code 64). Choose them as in
+       "Choosing the band" below.
    * - CODE6 to CODE0
      - out
      - The array's code, MSB first. It holds the final code after DONE.
@@ -113,6 +119,15 @@ k tests the frequency with HALF off, rounds to the nearer of two codes. With
 reset released just after a rising REF edge, DONE rises 22.5 T later,
 6.63 us at 433.92 MHz.
 
+.. image:: plots/pins.png
+   :alt: One calibration at the pins
+
+The timing diagram above is one calibration at the pins, drawn from the
+events of a recorded search at tt and 433.92 MHz
+(``doc/records/search_tt.csv``): RST_N rises, each trial code is in force
+for three reference periods, and DONE and HALF rise together after the last
+trial, when CODE holds the final code.
+
 .. image:: plots/search.png
    :alt: One search
 
@@ -139,34 +154,70 @@ any of four phases against REF at tt.
 .. image:: plots/ripple_phases.png
    :alt: Code shift against the ripple's phase
 
+Using the part
+--------------
+
+**REF.** Every bench drives REF rail to rail through 100 ohm with 200 ps
+edges and a 50% duty cycle; the search times both of its edges. A duty-cycle
+error of 0.1% moved the path's threshold by 0.4 ps (``make review-duty``),
+against 112 ps for half a code, so a crystal oscillator's squared output
+with a duty cycle within a few percent and edges of a few nanoseconds or
+faster serves.
+
+**IBIAS.** Drive 100 uA into IBIAS from a current source that leaves the pin
+at its own voltage: the pin sits at the reference diode's gate voltage plus a
+short tap (the bias record, ``doc/records/review_bias.txt``, gives it at every
+corner), so the source needs that much compliance below VDD. The pump's
+source and sink and the DCO's tail are copies of this current, so an error in
+it scales the pump's gain and the DCO's amplitude, not the code.
+
+**Choosing the band.** The benches choose the band from DCO runs at code 64,
+which silicon cannot make. On silicon, calibrate in band 01 first. A final
+code of 0 means that the DCO was slow even with the whole array off: step to
+the band below (less capacitance) and calibrate again. A final code of 127
+means that it was fast with the whole array on: step to the band above. Each
+band moves code 64 by about 18 to 24 MHz, and the array spans about 40 MHz,
+so the bands overlap and at every corner some band holds the targets between
+codes 8 and 119 (rows band_high_margin and band_low_margin). Keep the band
+once found, because it follows the process and temperature slowly.
+
+**Holding the code while keyed.** The SAR's registers hold CODE and HALF
+from DONE until the next reset, and the DCO and the bias stay enabled. Key
+the carrier at the power amplifier, not by RST_N or the supply. A supply step
+while keyed moves the frequency by the pushing figure (at most 1.6 MHz/V,
+Results), 40 kHz for a 25 mV step, and the model's residual includes such a
+step between calibration and use.
+
 The model
 ---------
 
-A Python model (``meridian_cal/model.py``) follows the search with the
-circuit's measured errors: the DCO's frequency from the weight of each bit and
-of HALF, timed in short runs of the DCO alone, supply pushing from two runs at
-plus and minus 50 mV, the pump's current and slope from a run of the pump, the
-path's threshold from the threshold bench, and the SAR with its rounding. The
-comparator's noise is an estimate: ngspice has no periodic noise analysis and
-its devices are silent in transient, so the noise is taken from ``.noise`` of
-a replica of the comparator's input pair and tail at the start of a decision,
-over a bandwidth of 1/(2 ns). The offset's spread is the comparator's budget of
-1.0 mV sigma, not a run. Each parameter comes from a run at the same corner.
-The calibrate bench runs the block runs beside its own search and compares
-the model's final code with the transistors' (code_error). The model bench
-draws 1,000 parts with fixed seeds, each with its own offset, capacitor
-ratio, noise at each decision and a supply step of up to 25 mV between
-calibration and use, and prints the 99th percentile of the frequency
-residual.
+A Python model (``meridian_cal/model.py``, equations only) follows the search
+with the circuit's measured errors. The DCO's 1/f^2 is its value at code 0
+plus the array's share S, which adds up the weights of the bits and of HALF
+that are on, and a cubic in S fitted to the runs at codes 63 and 127, because
+the bits do not add exactly. Each weight comes from a settled run of the DCO
+alone with that bit on, at the judging runs' 5 ps step with the coil
+pre-warped. Supply pushing comes from two runs at plus and minus 50 mV, the
+pump's current and slopes from a run of the pump, the path's threshold from
+the threshold bench, delta from the search (the calibrate bench) or from the
+first trial of a search (the model bench), and the comparator's offset
+spread from the kit's threshold mismatch parameter for the drawn input pair
+(W=60 L=1.5, about 0.50 mV sigma). The comparator's noise is an estimate:
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise is taken from ``.noise`` of a replica of the
+comparator's input pair and tail at the start of a decision, over a
+bandwidth of 1/(2 ns). The calibrate bench runs the block runs beside its own
+search and compares the model's final code with the transistors'
+(code_error). The model bench draws 1,000 parts with fixed seeds, each with
+its own offset, capacitor ratio, noise at each decision and a supply step of
+up to 25 mV between calibration and use, and prints the 99th percentile of
+the frequency residual at 433.92 MHz and the worst 99th percentile over
+targets every 50 kHz from 433.05 to 434.79 MHz. ``make model-parameters``
+keeps each corner's parameters in ``tests/cases/``, and a test checks the
+model against the recorded sweep at every code.
 
 .. image:: plots/residual.png
    :alt: Model residual over 1,000 draws
-
-At tt and 433.92 MHz almost every draw ends on code 63, about 450 kHz above
-the target. The target lies between codes 63 and 64, where the array's step
-is 580 kHz, and HALF lowers the frequency by only 0.275 of bit 0's weight,
-about 60 kHz, where half a step was intended. The margin rows hold, because
-the target stays between the final code's neighbours.
 
 Layout
 ------
@@ -178,9 +229,10 @@ The time-to-voltage path (phase detector, charge pump and comparator) is
 drawn by a klayout.db script. The pump's source and sink are common-centroid
 with their mirror references, the comparator's input pair is a cross-quad, and
 VA and VB are interleaved 0.5 pF MIM units. It is clean in Magic DRC and
-netgen LVS, and every result below marked extracted simulates the netlist
-that Magic extracts from it, capacitance only. The other blocks are simulated
-from their schematics with estimated wire loads.
+netgen LVS (``signoff run signoff/tvc.toml`` in CI), and every result below
+marked extracted simulates the netlist that Magic extracts from it,
+capacitance only. The DCO, its array and the other blocks are simulated from
+their schematics with estimated wire loads; they are not drawn yet.
 
 Results
 -------

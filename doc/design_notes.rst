@@ -8,9 +8,11 @@ of the first release's schematic, in which the pump integrated on one
 capacitor against a replica and SWAP exchanged UP and DN. The later entries
 are of the second release, whose pump integrates the two periods on VA and VB
 and whose time-to-voltage path (pd, cp, comp) is drawn. A run on the drawn
-path simulates the netlist that Magic extracts from it. The last entries are
+path simulates the netlist that Magic extracts from it. Then come the entries
 of the third release, which adds the model, the HOLD launch flop and the
-logic's own benches.
+logic's own benches, and last those of the fourth, which rebuilds the array
+as unit cells with biased plates, sizes HALF against the measured weight of
+bit 0 and pre-warps the search's coil.
 
 Logic saw no reset at time zero
 -------------------------------
@@ -460,3 +462,124 @@ the target lie between the final code's neighbours, which a gap in the
 array does not prevent. Fix: row array_monotonic holds the smallest step at
 each carry of the code, from the model's weights, above zero at every
 corner. With the fault the step from code 31 to 32 is -5392 kHz.
+
+Plate resistors kept the small cells on
+---------------------------------------
+
+Every plate of the third release's array, HALF's included, returned to VSS
+through a res_high_po of w=0.35 l=20, about 21 kOhm at tt, and at 434 MHz
+that is no open circuit for a small cell. An ac analysis at 434 MHz of the
+LSB cell alone read 10.67 fF on and 4.59 fF off, so bit 0 switched 6.08 fF
+where about 10.2 fF was meant, and HALF switched 1.49 fF, 0.245 of bit 0.
+A longer resistor is no cure: at l=400 its body capacitance keeps 6.14 fF of
+the LSB cell off. The large cells, whose reactance lies far below 21 kOhm,
+were not affected, so the steps split by the low bits of the code and HALF's
+weight followed the kit's resistance. The cause named in the entry 'HALF
+adds a fifth of a code', fixed capacitance that does not scale, was
+therefore not the one to fix. Fix: each bit is 2^k unit MIMs of w=l=3.11 on
+one switch, and its plates are biased through two NMOS devices whose gates
+sit on VDD, fed through a resistor from the bit's complement. An off bit's
+plates sit near VDD - Vt behind devices in weak inversion, an impedance far
+above the unit MIM's reactance with about 0.3 fF of their own. The array
+bench's ac analysis at 434 MHz reads the largest off ratio of a bit at
+4.8%, 4.4% and 5.2% and HALF's at 7.2%, 6.6% and 8.0% at tt, ss_cold and
+ff_hot, and HALF's MIM of w=l=2.2 on bit 0's switch switches 0.507, 0.520
+and 0.493 of bit 0 (signoff sim of the array bench at each corner, not
+kept; CI keeps row array_off_ratio).
+
+Plate bias devices alone joined the bits
+----------------------------------------
+
+A first cut of the biased array tied the bias devices' drains to the bit's
+complement directly. The step from code 63 to code 64 at tt read 225 kHz,
+where the same DCO with ideal capacitors read 325 kHz (DCO runs at code 63
+and 64 in scratch copies, not kept). Cause: an on bit's plates sit at VSS
+through its bias devices, and a low impedance from every on plate to VSS
+loads the tank's common mode and moves the off bits' plates with it, so the
+bits' weights depend on which others are on. Fix: a resistor of about
+100 kOhm a unit between the complement and the bias devices' gate-side node
+(CBR). With it the step read 322 kHz; 250 kOhm a unit read 329 and 1 MOhm
+332 kHz, for more area and body capacitance.
+
+Multi-finger devices read the wrong bin
+---------------------------------------
+
+With nf=4 on the array's switches the DCO's frequency moved with the finger
+count at a fixed width. Cause: the kit chooses a device's bin by its whole
+width and evaluates the bin at the finger's width, which lies outside it,
+so the model's mobility went negative; signoff's start-up file sets
+``ng_nomodcheck``, so ngspice said nothing. Fix: the array's devices are
+single-finger, and their widths scale with the bit.
+
+Off band cells held on after the enable
+---------------------------------------
+
+With the band cells moved onto the array's switch (units 72 and 144), the
+band bench at ss_cold read code 64 at 398.7, 379.3, 390.6 and 372.6 MHz in
+bands 0 to 3, out of order, where a 400 ns run of band 0 read 433.7 MHz from
+150 ns on (signoff sim of the band bench at ss_cold, and a copy of its deck
+run for 400 ns, not kept). Cause: each switch's complement came from one kit
+inv_1, which had to charge the plates of 72 or 144 units, about 3.5 pF for
+band 1, through the bias devices. The plates start at VSS, because every
+code line starts high, and the enable then pulls them about 0.5 V further
+down with the tank's common mode. Below VDD - Vt both bias devices conduct
+and join the two plates through CBR, so the off cell stays on until the
+inverter has charged them, which took over 100 ns at ss_cold. The same held
+for the large array bits after every code change. Fix: the complement's
+inverter is drawn in the switch cell and scales with it, a PMOS of
+0.42 + 0.1 units um and an NMOS of half that, which charges both plates to
+0.9 V in about 3 ns at ss_cold. The same 400 ns run then reads 435.11 MHz
+from 100 ns on, within 20 kHz of its end, and the band bench orders the
+bands at every corner again (signoff sim of the band bench at each corner,
+not kept; CI keeps the band rows).
+
+The bits do not add
+-------------------
+
+Weights taken from each bit alone, by the change of 1/f^2 that it makes,
+put the model's code 63 128 kHz and code 127 406 kHz away from DCO runs at
+tt, and 299 and 769 kHz at ss_cold (the model bench, not kept). Cause: the
+tank's frequency is not linear in the array's capacitance once the pairs'
+and the plates' own capacitances are counted, and the amplitude and with it
+the device capacitances change with the code. Fix: the model adds a cubic
+in the array's 1/f^2 term, fitted to the runs at codes 63 and 127, and its
+weights still come from single-bit runs. A quadratic alone left 71 kHz at
+code 63 at ss_cold.
+
+Pump copies ran near triode
+---------------------------
+
+The third release's pump delivered 85.0, 80.4 and 85.0 uA against its
+100 uA at tt, ss_cold and ff_hot (the model's pump runs). Cause: the bias
+block's XR1, about 1.4 kOhm at 100 uA, put VBNC only about 0.15 V above VBN,
+so the cascoded W=4 L=1 unit copies saw about 0.3 V of drain voltage, while
+the reference diodes, XM2 in bias and XN0 in cp, saw their full gate
+voltage. The steering gates of W=1 and 2 then took the cascodes into triode
+at ss_cold. Fix: each NMOS reference diode sits under a twin of its copies'
+cascode, so that it runs at their drain voltage, a resistor lifts the PMOS
+reference cascode's drain towards its copies' drains, and the steering gates
+are three times wider. The bias bench reads the pump's source at 99.2, 95.3
+and 101.9 uA, its sink 1.3 to 1.7% above its source, and the DCO's tail at
+1.10, 1.03 and 1.16 mA at tt, ss_cold and ff_hot (doc/records/bias.txt).
+
+Launch flop powered up holding a release
+----------------------------------------
+
+The HOLD launch flop had no reset, so a flop that powered up with Q high
+held HOLD low through reset until the first edge of REFD, and the prescaler
+and the pump left reset early. Fix: the flop is reset from the enable's
+complement, with NOR gates in its weak loops. The launch bench starts the
+flop with Q high and reads HOLD's lowest level from 5 ns into reset up to
+the first launching edge (row launch_reset).
+
+Divider bench could not fail
+----------------------------
+
+The divider bench drove the prescaler's CK from an ideal 433.92 MHz pulse,
+so its output read 108.48 MHz at every corner whatever the prescaler did.
+Fix: the bench drives CK from the DCO's own squarer at codes 0 and 127 of
+the chosen band, counts DCO periods against prescaler periods (row
+divider_ratio, where one edge more or fewer among the 32 counted reads 4.125
+or 3.875), and reports the rise and fall delays of retime and refbuf
+separately.
+

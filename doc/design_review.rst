@@ -30,14 +30,13 @@ fixes of findings 2 to 4 are stated as they stand now.
      - A half-LSB cell (HALF, 5.1 fF differential) is off during the trials
        and switched on with DONE, so each trial at code k tests code k - 1/2
        and the search rounds to the nearest code.
-     - Row target_typical (calibrate at 433.05, 433.92 and 434.79 MHz), and
-       the rounding runs ``make review-rounding`` at a target 0.1 code above
-       and below a code's frequency (code 64 of the tt sweep, 433.849 and
-       433.770 MHz). On the first release both runs met: the first ended on
-       code 64 with a margin of 255.8 kHz, the second on code 65 with
-       39.5 kHz. ``doc/records/review_rounding.txt`` holds the latest run.
-       The model's block runs read HALF at 0.2 to 0.3 of bit 0's weight, not
-       half (design notes, "HALF adds a fifth of a code").
+     - Rows residual_corners and residual_typical: calibrate's
+       residual_codes, the final frequency with HALF on minus the target in
+       steps of the final code, within 0.6 at every corner at 433.92 MHz and
+       at tt at 433.05 and 434.79 MHz; row target_typical. HALF weighs
+       0.50 to 0.53 of bit 0 in the model's block runs (row half_weight).
+       The last ``make review-rounding`` record, of the third release, holds
+       two time-outs and covers nothing; it has not been run again.
    * - 2
      - The pulse sum measured low half-periods instead of periods. Each ps of
        rise against fall skew moved the threshold by 2 ps, and ripple locked
@@ -73,13 +72,14 @@ fixes of findings 2 to 4 are stated as they stand now.
      - The two-search ripple run passed the 30-minute limit of one run, and
        the CI budget left out the short runs and the faults.
      - serious
-     - At most 200 transistors in the search, ``minutes = 60`` for one search
-       and 90 for two, frequency runs on the DCO alone, coarse band choice,
-       and faults on short or single-corner rows.
-     - The search's transistor count (``python3 -m meridian_cal.netlist``),
-       the CPU minutes of one search at tt run alone (``make review-cpu``)
-       and the wall time of CI, recorded in the README. See finding 14 for
-       the budgets of the second release.
+     - Frequency runs on the DCO alone, coarse band choice, faults on short
+       or single-corner rows, and a time limit for each search run that
+       covers a search's CPU time under CI's load (``minutes`` in
+       ``signoff/meridian_cal.toml``).
+     - The search's transistor count (``python3 -m meridian_cal.netlist``)
+       and CI's wall time and CPU minutes, in the README; one search's CPU
+       minutes, printed by every calibrate run as search_cpu_min. See
+       finding 14 for the budgets.
    * - 6
      - HOLD stopped the prescaler clock at count 80, so a synchronous clear
        of the counter never saw an edge and the next trial started with DIV
@@ -87,8 +87,8 @@ fixes of findings 2 to 4 are stated as they stand now.
      - minor
      - HOLD clears the counter asynchronously, and its release is
        synchronised to the prescaler clock with a preset that keeps delta.
-     - The calibrate runs. The logic's self-checking bench, which must check
-       a zero count at every release, is not built yet.
+     - The logic's self-checking bench (row logic_bench), which checks that
+       the count is zero at every release, and the calibrate runs.
    * - 7
      - delta could reach about 2.5 ns at ss_cold against the 1.7 ns budget.
      - minor
@@ -106,9 +106,10 @@ fixes of findings 2 to 4 are stated as they stand now.
      - The comparator budget left out the latch and the input pair's 110 fF
        load on VC.
      - minor
-     - The 1.2 mV budget covers the whole comparator, converted with the
-       loaded capacitance.
-     - Row threshold.
+     - The comparator's whole offset is budgeted at 1.0 mV sigma, converted
+       with the loaded capacitance; the drawn pair's spread from the kit's
+       mismatch parameter is about 0.50 mV.
+     - Rows threshold, comp_offset and comp_offset_after_low.
 
 
 The second round read the first release as a designer reads it: its
@@ -285,3 +286,121 @@ cases, checked against the design as built.
      - The logic bench models a 20 ns comparator and fails a trial whose
        decision is not settled at the read. It prints the smallest margin
        it saw (21.4 ns over its 320 cases).
+
+The third round read the third release: its netlists, the model's block runs,
+the committed parameters, the flow script and the benches, and ran the cells
+of the array alone. Findings 33 and 34 concern the release that draws the
+DCO and stand on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - The plate resistors held the small cells' capacitance when they were
+       off: at 434 MHz bit 0 switched 6.08 fF where about 10.2 fF was meant
+       and HALF 0.245 of bit 0, so the search at tt and 433.92 MHz ended on
+       code 63 at 434.38 MHz where code 64 was nearest.
+     - serious
+     - Unit-cell array whose plates are biased through weak NMOS devices and
+       a resistor from the bit's complement, and HALF sized at half of bit
+       0's measured weight (design notes, "Plate resistors kept the small
+       cells on", and the entries after it).
+     - Row array_off_ratio (ac analysis of every cell, HALF's included, at
+       every corner); rows half_weight and carry_step_uniform on the model's
+       block runs at every corner; array_monotonic; rows residual_corners
+       and residual_typical on calibrate's residual_codes.
+   * - 24
+     - The model's residual row held at one target only: over targets from
+       433.05 to 434.79 MHz the 99th percentile reached 569 kHz.
+     - serious
+     - Finding 23's fix; the model bench also prints the worst 99th
+       percentile over targets every 50 kHz across the band.
+     - Row model_residual_band (model.residual_p99_band_khz at most 250 kHz
+       at every corner).
+   * - 25
+     - The search ran the tank at a 15 ps step, about 61 kHz slow, while its
+       judges ran at 2 ps, so they disagreed by a fifth of a code.
+     - serious
+     - The search's coil is pre-warped by the trapezoidal rule's known
+       frequency error (its derivation is in ``benches/search.sp``), and the
+       judging runs run at 5 ps with the same pre-warp.
+     - ``make review-warp`` (``doc/records/review_warp.txt``): the DCO at
+       the search's step, at the judging runs' step and unwarped, against a
+       settled 2 ps run at every corner; row model_agreement.
+   * - 26
+     - The model superposed the bits' weights and fixed delta at -2.5 ns, and
+       its offset spread was the 1.0 mV budget.
+     - minor
+     - A cubic in the array's share, fitted to codes 63 and 127; delta from
+       the search, or from the first trial of one in the model bench; the
+       offset spread from the kit's threshold mismatch parameter for the
+       drawn pair; ``make model-parameters`` writes every corner's
+       parameters into ``tests/cases/``.
+     - ``tests/test_model.py``: the model against the recorded sweep
+       (``doc/records/sweep_tt.csv``) at every code, the parameter files of
+       every corner, known answers of the weights and their curvature.
+   * - 27
+     - The pump's NMOS copies ran near triode and delivered 80 to 85 uA of
+       their 100 uA.
+     - minor
+     - Each NMOS reference diode runs under a twin of its copies' cascode, a
+       resistor lifts the PMOS reference cascode's drain, and the steering
+       gates are three times wider.
+     - ``make review-bias`` (``doc/records/review_bias.txt``): pump source
+       and sink, IBIAS's voltage and the DCO's tail at every corner.
+   * - 28
+     - The ripple row could not fail, because its ripple has REF's period
+       and cancels in VB - VA.
+     - minor
+     - The row stays as the specification sets it; a search under a ripple
+       at half REF's frequency is recorded beside a clean one.
+     - ``make review-ripple-half`` (``doc/records/review_ripple_half.txt``)
+       at tt and ss_cold.
+   * - 29
+     - The launch flop had no reset, so a flop that powered up with Q high
+       held HOLD low through reset.
+     - minor
+     - The flop is reset from the enable's complement.
+     - Row launch_reset on the launch bench, which starts the flop with Q
+       high, at every corner.
+   * - 30
+     - The divider bench could not fail: its CK was an ideal pulse.
+     - minor
+     - CK comes from the DCO's own squarer at codes 0 and 127 of the chosen
+       band, and retime's and refbuf's rise and fall delays are reported
+       apart.
+     - Row divider_ratio on the divider bench at every corner.
+   * - 31
+     - The flow script printed slack without the routed SPEF, passed 'Found
+       4 unannotated drivers' and never read check_setup.
+     - serious
+     - Each is an error; rst_n and hold are named once as the asynchronous
+       exception; output pins without a net (the clock tree's dummy loads and
+       the tie cells' unused outputs) are listed and allowed.
+     - ``tests/test_flow.py`` with each input missing or garbled; row
+       flow_setup_slack.
+   * - 32
+     - ``make calibrate`` failed on a fresh clone, because neither calibrate
+       nor model built the drawn path and gds did not depend on deps.
+     - serious
+     - calibrate, model and model-parameters depend on deps, logic and gds.
+     - ``make calibrate`` on a fresh clone with an empty HOME, run until its
+       search had started; ``make check`` on a clean clone in CI.
+   * - 33
+     - The comparator decides while the DCO and the prescaler switch on
+       shared rails, which the threshold bench does not model.
+     - minor
+     - For the release that draws the DCO.
+     - Not run; on the pending list.
+   * - 34
+     - The drawn path has no dummies at its row ends, and the squarer loads
+       TANKP alone.
+     - minor
+     - For the release that draws the DCO.
+     - Not run; on the pending list.

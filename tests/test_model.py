@@ -372,3 +372,49 @@ def test_a_case_is_written_with_its_note(tmp_path):
     assert model.Parameters.load(destination) == uniform_params()
     with pytest.raises(measure.MeasureError):
         model.write_case("ss_cold", source, destination, "abc1234")
+
+
+CASES = "tests/cases"
+SWEEP = "doc/records/sweep_tt.csv"
+# The model's frequencies must lie within this of the recorded sweep at every code
+SWEEP_AGREEMENT_HZ = 50e3
+
+
+def sweep_disagreement(params, sweep_mhz):
+    """Largest distance in Hz between the model, HALF on, and a sweep, and its code."""
+    if not sweep_mhz or any(value is None for value in sweep_mhz.values()):
+        raise measure.MeasureError("the sweep has no code or a failed code")
+    distances = {code: abs(model.frequency(params, code, half=True) - value * 1e6)
+                 for code, value in sweep_mhz.items()}
+    code = max(distances, key=distances.get)
+    return distances[code], code
+
+
+def test_sweep_disagreement_known_answer():
+    params = uniform_params()
+    sweep = {code: model.frequency(params, code, half=True) / 1e6 for code in (0, 64, 127)}
+    assert sweep_disagreement(params, sweep) == (pytest.approx(0, abs=1e-3), 0)
+    for first, second in ((64, 127), (127, 64)):
+        shifted = dict(sweep)
+        shifted[first] += 0.030
+        shifted[second] -= 0.080
+        assert sweep_disagreement(params, shifted) == (pytest.approx(80e3, rel=1e-6), second)
+    with pytest.raises(measure.MeasureError):
+        sweep_disagreement(params, {0: None})
+    with pytest.raises(measure.MeasureError):
+        sweep_disagreement(params, {})
+
+
+def test_parameter_files_of_every_corner_load_with_their_generator():
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        path = f"{CASES}/model_parameters_{corner}.json"
+        params = model.Parameters.load(path)
+        assert params.corner == corner
+        assert "make model-parameters" in open(path).read()
+
+
+def test_model_follows_the_recorded_sweep_at_tt():
+    from meridian_cal import review
+    params = model.Parameters.load(f"{CASES}/model_parameters_tt.json")
+    distance, code = sweep_disagreement(params, review.read_sweep(SWEEP))
+    assert distance <= SWEEP_AGREEMENT_HZ, f"{distance / 1e3:.1f} kHz off at code {code}"

@@ -2,8 +2,11 @@
 
 meridian-cal is a self-calibrating 433.92 MHz carrier source for the OOK
 transmitter of a wearable sensor chip, on SKY130. From reset it tunes an LC DCO
-to within one 330 kHz coarse code of the code nearest the reference, by
-time-to-voltage SAR calibration, in about 6.6 us.
+against the reference by time-to-voltage SAR calibration, and DONE rises
+6.63 us after reset release at 433.92 MHz. The specification asks for the
+code nearest the reference within one 330 kHz code; what the search leaves is
+measured at every corner as residual_codes, the final frequency minus the
+target in steps of the final code (Results).
 
 The DCO is divided by 128 and compared, period against period, with the
 reference (f_target/128, 3.39 MHz) in a dual-edge phase detector. A cascoded
@@ -14,7 +17,10 @@ StrongARM comparator weighs VA against VB to decide whether the DCO is fast or
 slow, and the SAR logic sets the 7-bit code MSB first, one bit every three
 reference periods. Between trials both capacitors are equalised and returned
 to a buffered copy of VR. Trials run with the half-LSB cell off, and HALF is
-switched on with DONE, so the search rounds to the nearest code.
+switched on with DONE, so the search rounds to the nearer of two codes. The
+array is built of unit MIM cells, 2^k to bit k, whose plates are biased
+through weak NMOS devices so that an off cell keeps under 10% of its
+capacitance, and HALF switches half of bit 0's measured weight.
 
 ```
  REF --> refbuf --+---------------------------+
@@ -119,21 +125,30 @@ This runs every test, then the sign-off on every configuration in `signoff/`
 
     make check
 
+Both commands were tried on a fresh clone with an empty HOME: `make check`
+is what CI runs, and `make calibrate` built the logic and the layout and
+started its DCO runs, where it was stopped.
+
 `make test` runs the unit tests alone. `make model` runs the model's block
-runs and its 1,000 draws at typical, `make logic-bench` the logic's bench and
-reset test in Icarus, and `make flow` the OpenROAD flow of the logic.
+runs and its 1,000 draws at typical, `make -j3 model-parameters` does so at
+every corner and writes the parameters into `tests/cases/`, `make
+logic-bench` runs the logic's bench and reset test in Icarus, and `make flow`
+the OpenROAD flow of the logic.
 `make ripple-phases` runs the rippled search at four phases against REF at
 typical and records the code shift at each in `doc/records/review_phases.txt`.
-`make plots` redraws the datasheet's curves from a sign-off run
-(`SIGNOFF_RUN`), a search run (`SEARCH_RUN`), the phases record and the
-committed model parameters. `make sweep`
-measures all 128 codes at typical and writes `doc/records/sweep_tt.csv` and
+`make search-record SEARCH_RUN=folder` keeps a search's events in
+`doc/records/search_tt.csv`, and `make plots` redraws the datasheet's curves
+from a sign-off run (`SIGNOFF_RUN`), that record, the phases record and the
+committed model parameters. `make sweep` measures all 128 codes at typical
+and writes `doc/records/sweep_tt.csv`, with the step to the next code, and
 `doc/plots/tuning_tt.png`. `make gds` draws pd, cp and comp into
 `build/gds/`, and `make layout-plot` redraws `doc/plots/tvc_layout.png`.
 The review runs (`make review-threshold`, `review-saturation`, `review-sign`,
-`review-duty`, `review-solver`, `review-split`, `review-rounding` and
-`review-cpu`) and `make crossings` run outside CI and write their results,
-failures too, to `doc/records/`.
+`review-duty`, `review-solver`, `review-split`, `review-rounding`,
+`review-cpu`, `review-ripple-half`, `review-warp` and `review-bias`) and
+`make crossings` run outside CI and write their results, failures too, to
+`doc/records/`, each with signoff's own figure and verdict lines as printed.
+A review run fails when signoff exits with an error.
 
 ## Sign-off
 
@@ -151,11 +166,12 @@ layout fault that LVS must catch).
 
 Four faults are planted, each a patch in `tests/faults/` that signoff applies
 to a copy: the DCO's tail drawn with three units (row dco_startup), bit 5 of
-the array drawn at bit 4's size (row array_monotonic, on the model's step at
-each carry of the code; it also moves the model's weight of bit 5 and its
-residual), the SAR's keep and clear swapped
-(row logic_bench), and a missing via in the pump's layout (LVS of
-`signoff/tvc.toml`). The pending list holds no item.
+the array holding bit 4's unit capacitors (row array_monotonic, on the
+model's step at each carry of the code; it also moves the model's weight of
+bit 5 and its residual), the SAR's keep and clear swapped (row logic_bench),
+and a missing via in the pump's layout (LVS of `signoff/tvc.toml`). The
+pending list holds two findings of the design review, 33 and 34, whose fixes
+wait for the release that draws the DCO.
 
 ## OpenROAD flow of the logic
 
@@ -178,7 +194,13 @@ are asynchronous, so they are bounded by a maximum delay instead of a
 recovery check. The flow's `make lvs` fails as installed, so it is not used,
 and the routed block gets no DRC or LVS of its own. When a tool is missing, a
 stage fails or a report can't be read, the command exits with an error and
-prints no figure, and the logs are in `build/flow/`.
+prints no figure, and the logs are in `build/flow/`. It also fails without
+the routed SPEF (it never falls back to parasitics estimated after
+placement), on any driver that the SPEF leaves unannotated on a net, and on
+any check_setup finding beyond rst_n and hold having no input delay, which
+are the asynchronous exception. Output pins that drive no net, the clock
+tree's dummy loads and the tie cells' unused outputs, are listed and
+allowed.
 
 ## Layout of the project
 
@@ -189,7 +211,7 @@ prints no figure, and the logs are in `build/flow/`.
 | rtl/ | the SAR controller and the divide-by-32 counter in SystemVerilog |
 | flow/ | the OpenROAD flow's configuration, constraints and timing script for the logic |
 | benches/ | ngspice decks of the benches, and the logic's Icarus testbench |
-| meridian_cal/ | the bench driver of the searches, the model and its block runs, the logic bench, the flow script, the sweep, the measurements, the plots, the review runs and the crossings |
+| meridian_cal/ | the model's equations (model.py), the runs and decks of the whole circuit (bench.py) and of the model's blocks (blocks.py), the commands that signoff runs (commands.py), the logic bench, the flow script, the sweep, the measurements, the plots, the review runs and the crossings |
 | tests/ | unit tests, the planted faults (tests/faults/) and the project's own test inputs (tests/cases/) |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design notes, the review table, records and plots |
