@@ -38,6 +38,7 @@ BENCHES = (
     ("cp dump buffer", "stability"),
     ("pd, cp, comp", "threshold_zero"),
     ("comp", "comp_offset"),
+    ("launch", "launch"),
 )
 
 
