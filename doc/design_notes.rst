@@ -583,3 +583,24 @@ divider_ratio, where one edge more or fewer among the 32 counted reads 4.125
 or 3.875), and reports the rise and fall delays of retime and refbuf
 separately.
 
+
+Judging runs cost more than the CI could carry
+----------------------------------------------
+
+With the model's DCO runs at a 2 ps step, 260 ns each, the three model
+benches of ``make model-parameters`` took 51 minutes of wall time side by
+side with a search and a sweep (signoff sim of the model bench at each
+corner, not kept), against their limit of 60, and one search at 15 ps had
+used 44 CPU minutes under the same load when it was stopped, against 28.9
+for the second release's search alone. The CI runs eleven searches, three
+model benches, the model's block runs in three calibrations, and the model
+bench again at every corner for the planted array fault, so it would not
+have closed in 120 minutes. Cause: the judging runs' fine step, and a search
+that costs more than before; the latter was not split between the array's
+new devices (the DCO holds 65 of the search's 293 transistors, 50 of them in
+its ten switch cells) and the load under which it ran. Fix: the search runs at a 20 ps step, which
+the threshold bench reads at its settled figure (make review-solver), and
+the judging runs at 5 ps, each with the coil pre-warped for 433.92 MHz, so
+that neither carries the trapezoidal rule's frequency error of (w h)^2/12,
+108 kHz at 20 ps and 6.8 kHz at 5 ps. ``make review-warp`` reads both
+against a settled 2 ps run at every corner.
