@@ -602,5 +602,9 @@ its ten switch cells) and the load under which it ran. Fix: the search runs at a
 the threshold bench reads at its settled figure (make review-solver), and
 the judging runs at 5 ps, each with the coil pre-warped for 433.92 MHz, so
 that neither carries the trapezoidal rule's frequency error of (w h)^2/12,
-108 kHz at 20 ps and 6.8 kHz at 5 ps. ``make review-warp`` reads both
-against a settled 2 ps run at every corner.
+108 kHz at 20 ps and 6.8 kHz at 5 ps. Against a settled 2 ps run of 520 ns
+at code 64, the search's pre-warped step reads +7.8, -14.3 and +9.2 kHz at
+tt, ss_cold and ff_hot, the judging runs +4.5, -14.7 and +5.5 kHz, and an
+unwarped 20 ps run -101, -122 and -100 kHz (``make review-warp``). The search
+and its judges thus agree within 3.7 kHz; the -14 kHz at ss_cold is the slow
+creep of the off plates' bias between 260 and 520 ns, which both share.
