@@ -322,11 +322,16 @@ def write_case(corner, source, destination, commit):
 
 
 def commit_name():
-    """The checkout's commit, marked when the tree holds uncommitted changes."""
+    """The checkout's commit, marked when a tracked source holds uncommitted changes.
+
+    The parameter files in tests/cases are what this writes, so their own
+    changes do not count.
+    """
     import subprocess
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                           text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":(exclude)tests/cases/model_parameters_*.json"],
                            capture_output=True, text=True, check=True).stdout.strip()
     return head + (" with uncommitted changes" if dirty else "")
 
