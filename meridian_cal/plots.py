@@ -269,7 +269,7 @@ def plot_pins(source, path):
         if right - time > 0.4:
             axis.text((time + right) / 2, base + 0.3, str(int(code)), ha="center",
                       va="center", fontsize=6)
-    axis.text(done + 0.05, base + 0.75, f"final code {int(changes[-1][1])}", fontsize=6)
+    axis.text(done + 0.05, base - 0.2, f"final code {int(changes[-1][1])}", fontsize=6)
     axis.set_yticks([value + 0.3 for value in rows.values()])
     axis.set_yticklabels(list(rows))
     axis.set_xlim(start, end)
