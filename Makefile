@@ -102,8 +102,9 @@ sweep: deps
 	signoff sim $(CONFIG) sweep --corner tt
 
 # Each block's shortest bench at the crossings of the ranges, recorded in doc/records
+# CROSSING_BENCHES picks some of the benches; all run when it is empty
 crossings: deps logic gds
-	$(PYTHON) -m meridian_cal.crossings
+	$(PYTHON) -m meridian_cal.crossings $(CROSSING_BENCHES)
 
 # Review runs, too long for CI, recorded in doc/records
 review: review-threshold review-saturation review-sign review-duty review-solver review-split review-rounding \
