@@ -385,25 +385,24 @@ ff_hot (1.98 V, 85 C).
 Limitations
 -----------
 
-The search rounds poorly near the array's large steps. HALF lowers the
-frequency by 0.2 to 0.3 of bit 0's weight, not half, and the step between
-codes 63 and 64 is 580 kHz at tt, so at 433.92 MHz the final frequency lies
-about 450 kHz above the target, although the target lies between the final
-code's neighbours as the specification requires. A fine stage, or a HALF
-cell and low bits sized against their measured weights, would bring the
-residual down.
+The model's noise is an estimate from ``.noise`` of a replica of the input
+pair over an assumed integration time, and its offset spread is computed
+from the kit's mismatch parameter for the drawn pair, not from a run of the
+drawn comparator. The model's and the final code's DCO runs are 260 ns long
+at a 5 ps step with the coil pre-warped; at ss_cold the off cells' plate bias
+still creeps afterwards, about 15 kHz between 260 and 520 ns
+(``make review-warp``).
 
-The model's offset spread is the comparator's budget of 1.0 mV sigma, not a
-run, and its noise is an estimate from ``.noise`` of a replica of the input
-pair over an assumed integration time of 1 ns. The model takes its DCO
-weights from runs of the DCO alone at a 2 ps step, while the search runs at
-a 15 ps step, whose trapezoidal error makes the DCO about 61 kHz slower in
-the search. At ss_cold the model's search ends one code above the
-transistors' (74 against 73).
+The DCO, its array and the other blocks outside the time-to-voltage path are
+simulated from their schematics with estimated wire loads; they are not
+drawn. Findings 33 and 34 of the design review (the comparator deciding
+while the DCO and the prescaler switch on shared rails, and the drawn path's
+row-end dummies and the squarer's one-sided load) wait for the release that
+draws the DCO, and stand on the pending list.
 
 The logic is simulated by Verilator inside ngspice, so the supply current
 excludes it. The routed logic gets no DRC or LVS of its own, because the
 flow's ``make lvs`` fails as installed.
 
-The search at tt costs about 29 CPU minutes run alone, over the budget of 20
-(README).
+IBIAS sits at 1.27 to 1.30 V, so at a 1.62 V supply the current source that
+drives it has about 0.32 V of headroom.

@@ -392,7 +392,9 @@ and 61 at tt for 433.05, 433.92 and 434.79 MHz (67, 64 and 62 before), and
 73 at ss_cold, where a run with bypass at 10 ps ended on 74. The thinnest
 margins left are 27.5 kHz at ss_cold and 39.6 kHz at 433.05 MHz. Open: the
 model of the third release, whose code_error compares its code with the
-transistors', is where this is to be split.
+transistors', is where this is to be split. The entry after this one split
+it, and the fourth release's entries 'Plate resistors kept the small cells
+on' and 'Judging runs cost more than the CI could carry' fix both parts.
 
 HALF adds a fifth of a code
 ---------------------------
@@ -411,8 +413,9 @@ code 63, whose frequency with HALF on is 434.37 MHz, 453 kHz above the
 target. The step between codes 63 and 64 is 580 kHz, the largest of the
 array (finding 17). Cause: HALF's MIM was sized at half the LSB's drawn
 capacitance, but the low bits' switches and plates add fixed capacitance
-that does not scale, so the drawn ratios are not the weights. Fix: not made
-in this release. HALF must be sized against the measured weight of bit 0,
+that does not scale, so the drawn ratios are not the weights (the fourth
+release found the plate resistors to be the cause instead, see 'Plate
+resistors kept the small cells on'). Fix: not made in this release. HALF must be sized against the measured weight of bit 0,
 and the low bits re-weighted, which changes the DCO and every search. The
 margin rows hold, because the target stays between the final code's
 neighbours, and the model's residual at tt, 467 kHz at the 99th percentile,
