@@ -360,8 +360,9 @@ DCO and stand on the pending list until then.
      - minor
      - The row stays as the specification sets it; a search under a ripple
        at half REF's frequency is recorded beside a clean one.
-     - ``make review-ripple-half`` (``doc/records/review_ripple_half.txt``)
-       at tt and ss_cold.
+     - ``make review-ripple-half`` at tt and ss_cold, which writes
+       ``doc/records/review_ripple_half.txt``. Not run to its end for this
+       release; on the pending list.
    * - 29
      - The launch flop had no reset, so a flop that powered up with Q high
        held HOLD low through reset.
