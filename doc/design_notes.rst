@@ -611,3 +611,25 @@ tt, ss_cold and ff_hot, the judging runs +4.5, -14.7 and +5.5 kHz, and an
 unwarped 20 ps run -101, -122 and -100 kHz (``make review-warp``). The search
 and its judges thus agree within 3.7 kHz; the -14 kHz at ss_cold is the slow
 creep of the off plates' bias between 260 and 520 ns, which both share.
+
+CI of the unit-cell array ran past its limits
+---------------------------------------------
+
+``.ci/run`` on a clean clone of commit 23d7c8b with an empty HOME took
+185 minutes of wall time and 1252 CPU minutes on eight cores, against the
+limit of 120, and ended SIGNOFF FAIL on signoff/meridian_cal.toml (SIGNOFF
+PASS on signoff/tvc.toml). Every search at 20 ps cost 63.9 to 68.1 CPU
+minutes, against 34 to 36 for the third release's searches in its CI, so all
+five calibrate runs passed their 110-minute limit in their DCO runs after the
+search, and every row of the calibrate bench (target margins, search time,
+supply current, delta, model agreement, residual_codes) gave no value. The
+searches' final codes were 59 at tt and 433.92 MHz, 67 at ss_cold and 60 at
+ff_hot, the model's codes at the same corners (make model-parameters), and 62
+and 56 at tt for 433.05 and 434.79 MHz (their logs). The model bench, the
+block benches and the faults passed. Cause: not traced. The unit-cell array
+puts 254 unit MIMs and their bottom-plate capacitors and ten switch cells of
+five devices each into every search, where the third release had fourteen
+MIMs; each search was run only under the load of eleven others. Open: cut
+the search's cost (one MIM a bit with a multiplier, or fewer plate nodes)
+and measure one search alone before the next CI.
+

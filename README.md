@@ -54,6 +54,21 @@ simulated as schematics.
 
 ## Results
 
+**Fourth release, not signed off.** `.ci/run` on a clean clone of commit
+23d7c8b took 185 minutes and 1252 CPU minutes on eight cores, past the
+120-minute limit, and ended SIGNOFF FAIL on `signoff/meridian_cal.toml`:
+every search cost 64 to 68 CPU minutes, so all five calibrate runs passed
+their 110-minute limit and the calibrate rows gave no value. The model
+bench, the block benches, the faults and `signoff/tvc.toml` passed. The
+table below is the third release's, on commit 50d6cc5, and does not describe
+the unit-cell array. For this circuit: the model's block runs give HALF
+0.511, 0.528 and 0.495 of bit 0, the worst carry step within 2.9% of its
+neighbours' mean, and a 99th-percentile residual over the band of 190, 234
+and 164 kHz at tt, ss_cold and ff_hot (`make model-parameters`); the sweep's
+step runs from 282 to 361 kHz, mean 320 kHz (`make sweep`), and the model
+lies within 3.0 kHz of it at every code; the records of `make review-warp`
+and `make review-bias` hold the pre-warp and bias figures.
+
 The datasheet (`doc/datasheet.rst`) holds every result with its run. The
 table here is the summary. "Extracted" means that pd, cp and comp ran from
 the netlist that Magic extracts from their layout (capacitance only) and the
