@@ -11,7 +11,8 @@ from meridian_cal.bench import BAND_CODE, PUSHING_STEP_V
 
 TARGET_MHZ = 433.92
 PUSHING_CODE = 64
-WORKERS = 2
+# One ngspice process at a time, because signoff gives each bench one core
+WORKERS = 1
 
 # A StrongARM pair integrates for about a nanosecond before the latch takes
 # over, so its noise is taken over a bandwidth of 1/(2 ns).
@@ -102,7 +103,7 @@ def dco_values(f):
 
 
 def measure_parameters(bench, band, band_code_hz, trial=True):
-    """All block runs of one corner, two ngspice processes at a time.
+    """All block runs of one corner, one ngspice process at a time.
 
     band_code_hz is the band choice's run of code 64, which is also the
     model's run of bit 6 alone, so it is not run again. delta comes from the

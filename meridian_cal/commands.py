@@ -14,7 +14,6 @@ imports this module.
 import dataclasses
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -31,16 +30,14 @@ SETTLED_STEP_S = 2e-12
 def calibrate(bench):
     band = bench.choose_band()
 
-    # Run the model's block runs beside the search, in their own folders, and
-    # give the model the search's delta when both are done. The model's code
-    # is compared at the centre target alone, where its row lies.
+    # The search, then the model's block runs, one ngspice process at a time,
+    # because signoff gives each bench one core. The model takes the search's
+    # delta, and its code is compared at the centre target alone, where its row lies.
     with_model = abs(bench.target_mhz - blocks.TARGET_MHZ) < 1e-6
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        parameters = (pool.submit(blocks.measure_parameters, bench, band, bench.band_code_hz,
-                                  trial=False) if with_model else None)
-        result = bench.search(band)
-        params = (dataclasses.replace(parameters.result(), delta_s=result["delta"])
-                  if with_model else None)
+    result = bench.search(band)
+    params = (dataclasses.replace(
+        blocks.measure_parameters(bench, band, bench.band_code_hz, trial=False),
+        delta_s=result["delta"]) if with_model else None)
     code = result["code"]
     bench.log(f"final code {code}, DONE {1e6 * (result['done'] - result['release']):.3f} us "
               "after reset release")
@@ -75,11 +72,10 @@ def ripple(bench):
     band = bench.choose_band()
     phase = float(os.environ.get("SIGNOFF_PHASE_DEG", RIPPLE_PHASE_DEG))
 
-    # Run the clean and the rippled search side by side, each in its own folder
-    # and its own single-threaded ngspice, so that the bench takes one search's time.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        clean, rippled = pool.map(lambda level: bench.search(band, ripple=level, phase_deg=phase),
-                                  (0.0, RIPPLE_V))
+    # The clean search, then the rippled one, one ngspice process at a time,
+    # because signoff gives each bench one core
+    clean = bench.search(band, ripple=0.0, phase_deg=phase)
+    rippled = bench.search(band, ripple=RIPPLE_V, phase_deg=phase)
     bench.log(f"clean code {clean['code']}, rippled code {rippled['code']}")
     print(f"code_shift = {measure.code_shift(clean['code'], rippled['code'])}")
 
