@@ -324,14 +324,15 @@ def write_case(corner, source, destination, commit):
 def commit_name():
     """The checkout's commit, marked when a tracked source holds uncommitted changes.
 
-    The parameter files in tests/cases are what this writes, so their own
-    changes do not count.
+    The parameter files in tests/cases, the records and the plots are what
+    the project's generators write, so their own changes do not count.
     """
     import subprocess
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                           text=True, check=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                            ":(exclude)tests/cases/model_parameters_*.json"],
+                            ":(exclude)tests/cases/model_parameters_*.json",
+                            ":(exclude)doc/records", ":(exclude)doc/plots"],
                            capture_output=True, text=True, check=True).stdout.strip()
     return head + (" with uncommitted changes" if dirty else "")
 
