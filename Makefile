@@ -8,7 +8,7 @@ PYTHON    ?= python3
 
 .PHONY: all deps logic gds layout-plot test check signoff calibrate sweep review review-threshold \
         review-saturation review-sign review-duty review-solver review-split review-rounding review-cpu \
-        crossings ripple-phases review-phases review-ripple-half review-warp review-bias model model-parameters flow logic-bench search-record plots clean
+        crossings ripple-phases review-phases review-ripple-half review-warp review-bias model model-parameters flow logic-bench search-record plots ci-record clean
 
 all: logic
 
@@ -129,6 +129,11 @@ review-bias: deps
 # The DCO at the search's step and pre-warp against settled runs, every corner
 review-warp: deps
 	$(PYTHON) -m meridian_cal.review warp
+
+# CI's wall time, CPU minutes, verdicts and values into doc/records/ci_values.csv;
+# CI_CLONE is the clean clone that .ci/run ran in, with its time.txt
+ci-record:
+	$(PYTHON) -m meridian_cal.review ci $(CI_CLONE)
 
 # SPLIT_RUN=folder of a sign-off run reads its mismatch samples instead of running them
 review-split: logic gds

@@ -206,7 +206,7 @@ spread from the kit's threshold mismatch parameter for the drawn input pair
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise is taken from ``.noise`` of a replica of the
 comparator's input pair and tail at the start of a decision, over a
-bandwidth of 1/(2 ns). The calibrate bench runs the block runs beside its own
+bandwidth of 1/(2 ns). The calibrate bench runs the block runs after its own
 search and compares the model's final code with the transistors'
 (code_error). The model bench draws 1,000 parts with fixed seeds, each with
 its own offset, capacitor ratio, noise at each decision and a supply step of

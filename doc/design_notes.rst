@@ -187,8 +187,9 @@ driver sets no time limit of its own, so the run's limit is signoff's
 ``minutes``. Each search run is given 110 minutes, over the plan's 60 and 90,
 because eleven searches share eight cores in CI and a calibrate run at ss_cold
 needed up to 87 minutes of wall time before the searches were made cheaper.
-The ripple bench runs its clean and rippled searches side by side in two
-ngspice processes, so that it takes one search's time.
+The ripple bench ran its clean and rippled searches side by side in two
+ngspice processes, so that it took one search's time (undone in the fourth
+release, 'CI of the unit-cell array ran past its limits').
 
 CI stopped at its two-hour limit
 --------------------------------
@@ -626,10 +627,22 @@ supply current, delta, model agreement, residual_codes) gave no value. The
 searches' final codes were 59 at tt and 433.92 MHz, 67 at ss_cold and 60 at
 ff_hot, the model's codes at the same corners (make model-parameters), and 62
 and 56 at tt for 433.05 and 434.79 MHz (their logs). The model bench, the
-block benches and the faults passed. Cause: not traced. The unit-cell array
-puts 254 unit MIMs and their bottom-plate capacitors and ten switch cells of
-five devices each into every search, where the third release had fourteen
-MIMs; each search was run only under the load of eleven others. Open: cut
-the search's cost (one MIM a bit with a multiplier, or fewer plate nodes)
-and measure one search alone before the next CI.
+block benches and the faults passed. Cause: the benches ran more ngspice processes than the
+cores that signoff gave them. signoff gives each bench one core, but each
+calibrate run at 433.92 MHz ran the model's block runs two at a time beside
+its search, the ripple bench ran its two searches side by side, and the model
+bench ran its block runs two at a time, so the eight cores held up to about
+seventeen ngspice processes while the searches ran. The circuit was not the
+cause: run side by side on one eight-core machine, with the crossings'
+benches on the other cores (``signoff sim signoff/meridian_cal.toml search
+--corner tt --at target_mhz=433.92 --at ripple_mv=0 --at phase_deg=45`` in
+checkouts of e44d5bc and of the third release's 50d6cc5), a search of this
+circuit at 20 ps cost 16.9 CPU minutes against 17.9 for the third release's
+at 15 ps, and the whole bench 18.1 against 18.9. In a short run of the DCO
+alone (150 ns at 20 ps, tt) the unit-cell array costs 4.4 s against 2.8 s for
+the third release's array, and one MIM a bit with a multiplier would save 5%
+of that, so the MIMs are kept as drawn. Fix: every bench runs one ngspice
+process at a time: the calibrate bench its search, then the model's block
+runs and the DCO runs, the ripple bench its clean search, then its rippled
+one, and the model bench its block runs in turn.
 

@@ -175,8 +175,10 @@ ss_cold and two searches at tt with other solver steps. The plan was changed
        250 CPU minutes of threshold samples and short runs.
      - serious
      - The model's agreement is judged in the calibrate command on its own
-       search: its block runs go beside the search, two ngspice processes at
-       a time, and the model runs no search of its own. The saturating trial
+       search: its block runs follow the search in the same bench, one
+       ngspice process at a time (two at a time beside the search until CI
+       of the fourth release ran past its limits), and the model runs no
+       search of its own. The saturating trial
        is kept short (the last period of the previous trial and the reset),
        and the bisection window is 200 ps in seven steps.
      - Row model_agreement (calibrate.code_error at every corner). One search

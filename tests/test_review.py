@@ -140,3 +140,45 @@ def test_worst_phase_takes_the_largest_shift_in_either_order():
     assert review.worst_phase(64, {0: 64, 90: 64, 180: 64, 270: 64}) == 0
     with pytest.raises(review.MeasureError):
         review.worst_phase(64, {})
+
+
+def ci_clone(tmp_path, times="4380.0 21000.0 600.0", verdict="PASS"):
+    """A git checkout with a CI time file and the two sign-off folders."""
+    import json
+    import subprocess
+    subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
+    subprocess.run(["git", "-C", str(tmp_path), "-c", "user.name=t", "-c", "user.email=t@t",
+                    "commit", "-q", "--allow-empty", "-m", "x"], check=True)
+    (tmp_path / "time.txt").write_text(times + "\n")
+    for config in review.CONFIGS:
+        folder = tmp_path / "build" / "signoff" / config
+        (folder / "spec").mkdir(parents=True)
+        (folder / "report.json").write_text(json.dumps({"verdict": verdict}))
+    (tmp_path / "build/signoff/meridian_cal/spec/values.csv").write_text(
+        "row,where,value,unit,netlist\nsearch_time,tt target_mhz=433.92,6.6273,us,schematic\n")
+    return tmp_path
+
+
+def test_ci_record_gives_minutes_verdicts_and_rows(tmp_path):
+    clone = ci_clone(tmp_path / "clone")
+    out = tmp_path / "ci_values.csv"
+    review.ci_record(clone, out)
+    text = out.read_text()
+    # 4380 s of wall time is 73.0 minutes; 21000 + 600 s of CPU is 360.0 minutes
+    assert "wall 73.0 min, CPU 360.0 min" in text
+    assert "# meridian_cal: SIGNOFF PASS" in text and "# tvc: SIGNOFF PASS" in text
+    assert "meridian_cal,search_time,tt target_mhz=433.92,6.6273,us,schematic" in text
+
+
+def test_ci_record_fails_without_its_inputs(tmp_path):
+    clone = ci_clone(tmp_path / "clone", times="garbled")
+    with pytest.raises(MeasureError):
+        review.ci_record(clone, tmp_path / "out.csv")
+    (clone / "time.txt").write_text("4380.0 21000.0 600.0\n")
+    (clone / "build/signoff/tvc/report.json").write_text("{}")
+    with pytest.raises(MeasureError):
+        review.ci_record(clone, tmp_path / "out.csv")
+    (clone / "build/signoff/tvc/report.json").write_text('{"verdict": "FAIL"}')
+    (clone / "build/signoff/meridian_cal/spec/values.csv").unlink()
+    with pytest.raises(MeasureError):
+        review.ci_record(clone, tmp_path / "out.csv")
