@@ -149,7 +149,12 @@ plus and minus 3 sigma.
 
 The calibration runs while the chip's logic switches on the same supply. A
 50 mV square ripple at the reference frequency moved no search by a code at
-any of four phases against REF at tt.
+any of four phases against REF at tt. Such a ripple has the same level in
+both periods of a trial and cancels in VB - VA, so searches were also run
+under a 50 mV square ripple at half the reference frequency, where the two
+periods see opposite supply levels: the clean and rippled searches end on
+code 59 at tt and on code 67 at ss_cold, a shift of 0 (``make
+review-ripple-half`` on commit e1a1fd5, ``doc/records/review_ripple_half.txt``).
 
 .. image:: plots/ripple_phases.png
    :alt: Code shift against the ripple's phase

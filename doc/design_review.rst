@@ -363,8 +363,9 @@ DCO and stand on the pending list until then.
      - The row stays as the specification sets it; a search under a ripple
        at half REF's frequency is recorded beside a clean one.
      - ``make review-ripple-half`` at tt and ss_cold, which writes
-       ``doc/records/review_ripple_half.txt``. Not run to its end for this
-       release; on the pending list.
+       ``doc/records/review_ripple_half.txt``: on commit e1a1fd5 the clean
+       and rippled searches end on code 59 at tt and on code 67 at ss_cold,
+       a shift of 0.
    * - 29
      - The launch flop had no reset, so a flop that powered up with Q high
        held HOLD low through reset.
