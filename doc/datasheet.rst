@@ -12,7 +12,9 @@ comparator weighs. DONE rises 6.63 us after reset release at 433.92 MHz. The
 search's trials run with the half-LSB cell off and HALF is switched on with
 DONE, so the search rounds to the nearer of two codes. What it leaves is
 measured by residual_codes, the final frequency minus the target in steps of
-the final code, and by the model's residual over 1,000 drawn parts (Results).
+the final code, and by the model's residual over 1,000 drawn parts (Results):
+in CI on commit 4c32215 it lay between -0.41 and +0.20 of a step at every
+corner and target, so each search left the code nearest the target.
 You keep the code for as long as the part transmits, and start a new
 calibration with a new reset.
 
@@ -123,8 +125,8 @@ reset released just after a rising REF edge, DONE rises 22.5 T later,
    :alt: One calibration at the pins
 
 The timing diagram above is one calibration at the pins, drawn from the
-events of a recorded search at tt and 433.92 MHz
-(``doc/records/search_tt.csv``): RST_N rises, each trial code is in force
+events of a recorded search at tt and 433.92 MHz (a calibrate run of
+``signoff sim`` on commit e44d5bc, final code 59; ``doc/records/search_tt.csv``): RST_N rises, each trial code is in force
 for three reference periods, and DONE and HALF rise together after the last
 trial, when CODE holds the final code.
 
@@ -144,8 +146,8 @@ code's neighbours.
    :alt: Threshold over mismatch samples
 
 The threshold over 30 fixed-seed mismatch samples at ss_cold and ff_hot, on
-the netlist extracted from the drawn path, stays within -36 to +18 ps at mean
-plus and minus 3 sigma.
+the netlist extracted from the drawn path, stays within -34.0 to +20.7 ps at
+mean plus and minus 3 sigma (CI on commit 4c32215).
 
 The calibration runs while the chip's logic switches on the same supply. A
 50 mV square ripple at the reference frequency moved no search by a code at
@@ -247,10 +249,12 @@ Every figure names the run that made it and the netlist that it simulated.
 extracts from their layout and every other block from its schematic, with
 kit cells extracted from the kit's layout. "Model" is the Python model with
 parameters from block runs at the same corner. "CI" is the sign-off run of
-``make check`` on a clean clone of commit 50d6cc5, whose figures signoff
-writes to ``build/signoff/meridian_cal/spec/values.csv`` and which ended
-SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and
-ff_hot (1.98 V, 85 C).
+``make check`` by ``.ci/run`` on a clean clone of commit 4c32215 with an
+empty HOME, which ended SIGNOFF PASS on both configurations; its values,
+verdicts and times are committed in ``doc/records/ci_values.csv`` (``make
+ci-record``), and the figures that no row holds come from its bench logs.
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V,
+85 C).
 
 .. list-table::
    :header-rows: 1
@@ -262,8 +266,23 @@ ff_hot (1.98 V, 85 C).
      - Netlist
      - Run
    * - Target margin, 433.92 MHz, tt, ss_cold, ff_hot
-     - 109.5, 27.5, 203.0 kHz (codes 63, 73, 63)
+     - 281.4, 241.4, 214.9 kHz (codes 59, 67, 60)
      - at least 0
+     - extracted
+     - CI, calibrate
+   * - Target margin, tt, 433.05 and 434.79 MHz
+     - 189.0 and 265.9 kHz (codes 62 and 56)
+     - at least 0
+     - extracted
+     - CI, calibrate
+   * - Final frequency with HALF on minus the target, in steps of the final code, 433.92 MHz, tt, ss_cold, ff_hot
+     - -0.122, -0.372, +0.199 (433.881, 433.776, 433.974 MHz)
+     - within 0.6
+     - extracted
+     - CI, calibrate
+   * - The same at tt, 433.05 and 434.79 MHz
+     - -0.411 and +0.173 (432.919 and 434.846 MHz)
+     - within 0.6
      - extracted
      - CI, calibrate
    * - Search time from reset release, every corner
@@ -272,80 +291,120 @@ ff_hot (1.98 V, 85 C).
      - extracted
      - CI, calibrate
    * - Calibration-mode supply current, tt
-     - 1.627 mA (logic excluded)
+     - 1.775 mA (logic excluded)
      - at most 3.4 mA
      - extracted
      - CI, calibrate
    * - Supply pushing at the final code, tt, ss_cold, ff_hot
-     - 0.657, 1.567, 0.472 MHz/V
-     - at most 5 MHz/V
+     - 0.497, 1.478, 0.338 MHz/V
+     - at most 5 MHz/V (stretch)
      - extracted
      - CI, calibrate
    * - Offset delta in the last trial, tt, ss_cold, ff_hot
-     - +0.821, +0.317, -0.763 ns
+     - +0.152, +0.717, -0.237 ns
      - within 2.5 ns
      - extracted
      - CI, calibrate
    * - Model's final code against the transistors', 433.92 MHz, tt, ss_cold, ff_hot
-     - 63 and 63, 74 and 73, 63 and 63 (code_error 0, 1, 0); at tt, 433.05 and 434.79 MHz, 66 and 66, 61 and 61
+     - 59 and 59, 67 and 67, 60 and 60 (code_error 0 at every corner)
      - within 1 code
      - model and extracted
      - CI, calibrate
-   * - Code shift under 50 mV ripple at 45 deg after REF's rising edge, tt, ss_cold, ff_hot
+   * - Code shift under 50 mV ripple at REF's frequency, 45 deg after REF's rising edge, tt, ss_cold, ff_hot
      - 0, 0, 0
      - at most 1
      - extracted
      - CI, ripple
-   * - Code shift under 50 mV ripple at 45, 135, 225 and 315 deg after REF's rising edge, tt
-     - 0, 0, 0, 0 codes (clean and rippled searches all end on code 63)
-     - at most 1
+   * - Code shift under 50 mV ripple at half REF's frequency, tt and ss_cold
+     - 0 and 0 (codes 59 and 67)
+     -
      - extracted
-     - ``make ripple-phases``
+     - ``make review-ripple-half`` on e1a1fd5
+   * - HALF's weight against bit 0's, tt, ss_cold, ff_hot
+     - 0.511, 0.528, 0.495
+     - 0.45 to 0.55
+     - model of DCO runs
+     - CI, model
+   * - Weight of bit 6 against bit 0's, tt, ss_cold, ff_hot
+     - 64.46, 64.57, 64.11
+     - 64 for an ideal array
+     - model of DCO runs
+     - CI, calibrate
+   * - Largest deviation of a carry step from its neighbours' mean, tt, ss_cold, ff_hot
+     - 0.028, 0.029, 0.006
+     - at most 0.25
+     - model of DCO runs
+     - CI, model
+   * - Smallest DCO step at a carry of the code, tt, ss_cold, ff_hot
+     - 323.7, 392.4, 266.4 kHz
+     - at least 0
+     - model of DCO runs
+     - CI, model
+   * - Largest off over on capacitance of an array cell at 434 MHz, tt, ss_cold, ff_hot
+     - 0.072, 0.066, 0.080, each in HALF's cell
+     - at most 0.10
+     - schematic
+     - CI, array
    * - Model residual, 99th percentile of 1,000 draws, 433.92 MHz, tt, ss_cold, ff_hot
-     - 466.6, 377.8, 47.4 kHz
+     - 51.2, 177.4, 61.4 kHz
      - at most 500 kHz (stretch)
      - model
      - CI, model
-   * - Smallest DCO step at a carry of the code, tt, ss_cold, ff_hot
-     - 428.5, 501.1, 368.5 kHz
-     - at least 0
+   * - Worst 99th percentile over targets every 50 kHz from 433.05 to 434.79 MHz, tt, ss_cold, ff_hot
+     - 190.4, 233.5, 164.4 kHz
+     - at most 250 kHz
      - model
      - CI, model
    * - Pump current and integrating capacitance, tt, ss_cold, ff_hot
-     - 85.0, 80.4, 85.0 uA on 2.46, 2.87, 2.20 pF
+     - 99.0, 95.0, 101.7 uA on 2.45, 2.74, 2.22 pF
      -
      - extracted
      - CI, calibrate
    * - Time-to-voltage gain 2I/C, tt, ss_cold, ff_hot
-     - 0.0668, 0.0591, 0.0733 mV/ps
+     - 0.0807, 0.0694, 0.0967 mV/ps
      -
      - extracted
      - CI, calibrate
    * - Source against sink slope, tt, ss_cold, ff_hot
-     - +3.3, -5.3, +5.6%
+     - -5.0, -5.4, -5.1%
      -
      - extracted
      - CI, calibrate
    * - Zero-mismatch threshold, the model's offset, tt, ss_cold, ff_hot
-     - -7.8, -10.9, -10.9 ps
+     - -7.8, -4.7, -7.8 ps
      - within 112 ps
      - extracted
      - CI, calibrate
    * - Comparator noise, estimate from .noise over 1/(2 ns), tt, ss_cold, ff_hot
-     - 186, 177, 206 uV (about 2.8, 3.0, 2.8 ps)
+     - 186, 177, 206 uV
      -
      - schematic replica of the input pair
      - CI, calibrate
-   * - HALF's weight against bit 0's, tt, ss_cold, ff_hot
-     - 0.275, 0.322, 0.227
-     - 0.5 intended
-     - schematic
-     - CI, calibrate
-   * - Weight of bit 6 against bit 0's, tt, ss_cold, ff_hot
-     - 88.8, 77.9, 111.0
-     - 64 for an ideal array
-     - schematic
-     - CI, calibrate
+   * - Threshold over 30 mismatch samples, ss_cold and ff_hot
+     - -6.7 and -8.1 ps mean, 3-sigma bounds -34.0 to +20.7 and -30.3 to +14.1 ps
+     - within 112 ps; 90 ps at ff_hot
+     - extracted
+     - CI, threshold
+   * - Comparator offset sigma after a high decision, tt, ss_cold, ff_hot
+     - 0.517, 0.503, 0.584 mV
+     - at most 1.0 mV
+     - extracted
+     - CI, comp_offset
+   * - Comparator offset sigma after a low decision, tt, ss_cold, ff_hot
+     - 0.518, 0.503, 0.583 mV
+     - at most 1.0 mV
+     - extracted
+     - CI, comp_offset
+   * - Comparator memory, tt, ss_cold, ff_hot
+     - 0, 0.010, 0 mV
+     - at most 0.1 mV
+     - extracted
+     - CI, comp_offset
+   * - Comparator decision time at 0.22 V swing, tt, ss_cold, ff_hot
+     - 6.99, 12.15, 5.16 ns
+     - at most 20 ns
+     - extracted
+     - CI, comp_offset
    * - Logic bench, 320 targets from the model, both rounding directions
      - 0 failures
      - 0
@@ -366,25 +425,55 @@ ff_hot (1.98 V, 85 C).
      - 0
      - routed on sky130_fd_sc_hd
      - CI, flow
-   * - Threshold over 30 mismatch samples, ss_cold and ff_hot
-     - -9.3 and -8.4 ps mean, 3-sigma bounds -36.0 to +17.4 and -35.1 to +18.2 ps
-     - within 112 ps; 90 ps at ff_hot
-     - extracted
-     - CI
-   * - DCO start-up to 90%, codes 0 and 127, ss_cold
-     - 60.4 and 70.4 ns
-     - at most 200 ns
-     - schematic
-     - CI
    * - f(code 8) and f(code 119) of the selected band, tt, ss_cold, ff_hot
-     - 453.48 and 416.87, 460.82 and 417.87, 450.44 and 418.54 MHz
+     - 451.13 and 415.65, 458.12 and 414.80, 448.62 and 418.87 MHz
      - at least 434.79, at most 433.05 MHz
      - schematic
-     - CI
+     - CI, band
+   * - The same at the eight crossings
+     - f(code 8) at least 446.05 MHz, f(code 119) at most 425.04 MHz
+     - at least 434.79, at most 433.05 MHz
+     - schematic
+     - ``make crossings`` on b17e3bb
+   * - DCO start-up to 90%, codes 0 and 127, ss_cold
+     - 88.1 and 92.3 ns; at most 103.6 ns at the crossings
+     - at most 200 ns
+     - schematic
+     - CI, startup; ``make crossings``
    * - Dump buffer phase margin, every corner
      - at least 88.9 deg
      - at least 60 deg
      - extracted
+     - CI, stability
+   * - HOLD under reset with the launch flop started with Q high, tt, ss_cold, ff_hot
+     - 99.993, 99.995, 99.991%
+     - at least 90%
+     - schematic
+     - CI, launch
+   * - DCO periods in a prescaler period, codes 0 and 127 of the band, tt, ss_cold, ff_hot
+     - 4.00001 and 4.00001, 3.99997 and 3.99998, 4.00002 and 3.99999
+     - 3.99 to 4.01
+     - schematic
+     - CI, divider
+   * - Retime rise and fall delay; refbuf rise and fall delay, tt, ss_cold, ff_hot
+     - 129 and 176, 200 and 264, 99 and 133 ps; 220 and 244, 379 and 414, 152 and 170 ps
+     -
+     - schematic
+     - CI, divider
+   * - Magic DRC, netgen LVS and extraction of pd, cp and comp
+     - no violation; 48, 51 and 22 devices match; 3 of 3 extracted
+     -
+     - drawn
+     - CI, ``signoff/tvc.toml``
+   * - Planted faults
+     - dco_tail_three_units caught by dco_startup (295.5 ns at ss_cold); dco_bit5_holds_bit4_units by array_monotonic (-6471 kHz at ss_cold); sar_keeps_bit_when_slow by logic_bench (320 failures); cp_missing_px_via by LVS of cp
+     - caught
+     -
+     - CI, faults
+   * - Wall time and CPU of the whole CI on 8 cores
+     - 88.8 minutes, 475.1 CPU minutes
+     - 100 minutes (budget), 120 (limit)
+     -
      - CI
 
 Limitations

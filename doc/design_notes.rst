@@ -645,4 +645,8 @@ of that, so the MIMs are kept as drawn. Fix: every bench runs one ngspice
 process at a time: the calibrate bench its search, then the model's block
 runs and the DCO runs, the ripple bench its clean search, then its rippled
 one, and the model bench its block runs in turn.
+With that, ``.ci/run`` on a clean clone of commit 4c32215 took 88.8 minutes
+of wall time and 475.1 CPU minutes on eight cores, each search cost 17.9 to
+21.1 CPU minutes, and the run ended SIGNOFF PASS on both configurations
+(``doc/records/ci_values.csv``).
 

@@ -292,7 +292,9 @@ cases, checked against the design as built.
 The third round read the third release: its netlists, the model's block runs,
 the committed parameters, the flow script and the benches, and ran the cells
 of the array alone. Findings 33 and 34 concern the release that draws the
-DCO and stand on the pending list until then.
+DCO and stand on the pending list until then. Finding 35 is the fourth
+release's own CI overrun, found from its CI run and fixed in the same
+release.
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +318,9 @@ DCO and stand on the pending list until then.
      - Row array_off_ratio (ac analysis of every cell, HALF's included, at
        every corner); rows half_weight and carry_step_uniform on the model's
        block runs at every corner; array_monotonic; rows residual_corners
-       and residual_typical on calibrate's residual_codes.
+       and residual_typical on calibrate's residual_codes. All met in CI on
+       4c32215: residual_codes -0.372 to +0.199 at 433.92 MHz and -0.411
+       and +0.173 at 433.05 and 434.79 MHz.
    * - 24
      - The model's residual row held at one target only: over targets from
        433.05 to 434.79 MHz the 99th percentile reached 569 kHz.
@@ -394,8 +398,9 @@ DCO and stand on the pending list until then.
        nor model built the drawn path and gds did not depend on deps.
      - serious
      - calibrate, model and model-parameters depend on deps, logic and gds.
-     - ``make calibrate`` on a fresh clone with an empty HOME, run until its
-       search had started; ``make check`` on a clean clone in CI.
+     - ``make calibrate`` on a fresh clone of commit e1a1fd5 with an empty
+       HOME, run to its end in 30.5 minutes (final code 59, README,
+       'Running it'); ``make check`` on a clean clone in CI on 4c32215.
    * - 33
      - The comparator decides while the DCO and the prescaler switch on
        shared rails, which the threshold bench does not model.
@@ -408,3 +413,14 @@ DCO and stand on the pending list until then.
      - minor
      - For the release that draws the DCO.
      - Not run; on the pending list.
+   * - 35
+     - CI of the unit-cell array took 185 minutes against its limit of 120,
+       and every calibrate row gave no value: the calibrate, ripple and
+       model benches ran two or three ngspice processes each, where signoff
+       gives a bench one core.
+     - serious
+     - Every bench runs one ngspice process at a time (design notes, 'CI of
+       the unit-cell array ran past its limits').
+     - CI on 4c32215: 88.8 minutes and 475.1 CPU minutes on eight cores,
+       SIGNOFF PASS (``doc/records/ci_values.csv``); one search side by side
+       with the third release's, 16.9 against 17.9 CPU minutes.

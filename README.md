@@ -54,77 +54,79 @@ simulated as schematics.
 
 ## Results
 
-**Fourth release, not signed off.** `.ci/run` on a clean clone of commit
-23d7c8b took 185 minutes and 1252 CPU minutes on eight cores, past the
-120-minute limit, and ended SIGNOFF FAIL on `signoff/meridian_cal.toml`:
-every search cost 64 to 68 CPU minutes, so all five calibrate runs passed
-their 110-minute limit and the calibrate rows gave no value. The model
-bench, the block benches, the faults and `signoff/tvc.toml` passed. The
-table below is the third release's, on commit 50d6cc5, and does not describe
-the unit-cell array. For this circuit: the model's block runs give HALF
-0.511, 0.528 and 0.495 of bit 0, the worst carry step within 2.9% of its
-neighbours' mean, and a 99th-percentile residual over the band of 190, 234
-and 164 kHz at tt, ss_cold and ff_hot (`make model-parameters`); the sweep's
-step runs from 282 to 361 kHz, mean 320 kHz (`make sweep`), and the model
-lies within 3.0 kHz of it at every code; the records of `make review-warp`
-and `make review-bias` hold the pre-warp and bias figures.
+**Fourth release, signed off.** `.ci/run` on a clean clone of commit
+4c32215 with an empty HOME took 88.8 minutes of wall time and 475.1 CPU
+minutes (user plus system) on eight cores, and ended SIGNOFF PASS on
+`signoff/meridian_cal.toml` (31 of 31 rows, 3 of 3 faults) and on
+`signoff/tvc.toml`. A `make calibrate` run shared the machine for the first
+two minutes. Its values, times and verdicts are committed in
+`doc/records/ci_values.csv` (`make ci-record`), and the table quotes them.
+Each search in that run cost 17.9 to 21.1 CPU minutes; side by side on one
+machine, a search of this circuit cost 16.9 CPU minutes against 17.9 for the
+third release's (design notes, 'CI of the unit-cell array ran past its
+limits').
 
 The datasheet (`doc/datasheet.rst`) holds every result with its run. The
 table here is the summary. "Extracted" means that pd, cp and comp ran from
 the netlist that Magic extracts from their layout (capacitance only) and the
-other blocks from their schematics; kit cells are extracted from the kit's
-layout. "Model" is the Python model with parameters from block runs at the
-same corner. "CI" is the sign-off run of `make check` by `.ci/run` on a clean
-clone of commit 50d6cc5 with an empty HOME, whose figures signoff writes to
-`build/signoff/meridian_cal/spec/values.csv`; it ended SIGNOFF PASS on both
-configurations. "sim" is a run of `signoff sim signoff/meridian_cal.toml` on
-the circuits and logic of commit 0ba34e2, which no later commit changes. A
-`make` target named in the table keeps its result in `doc/records/`.
+other blocks from their schematics (signoff's values table marks such rows
+"schematic", as not every block is extracted); kit cells are extracted from
+the kit's layout. "Model" is the Python model with parameters from block
+runs at the same corner. "CI" is the run above. A `make` target named in the
+table keeps its result in `doc/records/`.
 
 | Figure | Value | Limit | Netlist | Run |
 |---|---|---|---|---|
-| Target margin at 433.92 MHz, tt, ss_cold, ff_hot | 109.5, 27.5, 203.0 kHz (codes 63, 73, 63) | at least 0 | extracted | CI, calibrate |
-| Target margin at tt, 433.05 and 434.79 MHz | 39.6 and 184.5 kHz (codes 66 and 61) | at least 0 | extracted | CI, calibrate |
+| Target margin at 433.92 MHz, tt, ss_cold, ff_hot | 281.4, 241.4, 214.9 kHz (codes 59, 67, 60) | at least 0 | extracted | CI, calibrate |
+| Target margin at tt, 433.05 and 434.79 MHz | 189.0 and 265.9 kHz (codes 62 and 56) | at least 0 | extracted | CI, calibrate |
+| Final frequency minus target in steps of the final code, 433.92 MHz, tt, ss_cold, ff_hot | -0.122, -0.372, +0.199 | within 0.6 | extracted | CI, calibrate |
+| The same at tt, 433.05 and 434.79 MHz | -0.411 and +0.173 | within 0.6 | extracted | CI, calibrate |
 | Search time from reset release, every corner | 6.627 us | at most 8.5 us | extracted | CI, calibrate |
-| Calibration-mode supply current, tt | 1.627 mA | at most 3.4 mA | extracted | CI, calibrate |
-| Supply pushing at the final code, tt, ss_cold, ff_hot | 0.657, 1.567, 0.472 MHz/V | at most 5 MHz/V (stretch) | extracted | CI, calibrate |
-| delta in the last trial, tt, ss_cold, ff_hot | +0.821, +0.317, -0.763 ns | within 2.5 ns | extracted | CI, calibrate |
-| Model's final code against the transistors', 433.92 MHz, tt, ss_cold, ff_hot | 63 and 63, 74 and 73, 63 and 63 (code_error 0, 1, 0) | within 1 code | model, extracted | CI, calibrate |
-| Model's final code against the transistors', tt, 433.05 and 434.79 MHz | 66 and 66, 61 and 61 | | model, extracted | CI, calibrate |
-| Model residual, 99th percentile of 1,000 draws, 433.92 MHz, tt, ss_cold, ff_hot | 466.6, 377.8, 47.4 kHz | at most 500 kHz (stretch) | model | CI, model |
-| Smallest DCO step at a carry of the code, tt, ss_cold, ff_hot | 428.5, 501.1, 368.5 kHz | at least 0 | model | CI, model |
-| Code shift under 50 mV ripple at 45 deg, tt, ss_cold, ff_hot | 0, 0, 0 | at most 1 | extracted | CI, ripple |
-| Code shift under 50 mV ripple at 45, 135, 225, 315 deg, tt | 0, 0, 0, 0 (every search ends on code 63) | at most 1 | extracted | `make ripple-phases` |
+| Calibration-mode supply current, tt, logic excluded | 1.775 mA | at most 3.4 mA | extracted | CI, calibrate |
+| Supply pushing at the final code, tt, ss_cold, ff_hot | 0.497, 1.478, 0.338 MHz/V | at most 5 MHz/V (stretch) | extracted | CI, calibrate |
+| delta in the last trial, tt, ss_cold, ff_hot | +0.152, +0.717, -0.237 ns | within 2.5 ns | extracted | CI, calibrate |
+| Model's final code against the transistors', 433.92 MHz | 59, 67, 60 on both (code_error 0 at every corner) | within 1 code | model, extracted | CI, calibrate |
+| HALF's weight in bit 0's, tt, ss_cold, ff_hot | 0.511, 0.528, 0.495 | 0.45 to 0.55 | model of DCO runs | CI, model |
+| Largest deviation of a carry step from its neighbours' mean, tt, ss_cold, ff_hot | 0.028, 0.029, 0.006 | at most 0.25 | model of DCO runs | CI, model |
+| Smallest DCO step at a carry of the code, tt, ss_cold, ff_hot | 323.7, 392.4, 266.4 kHz | at least 0 | model of DCO runs | CI, model |
+| Largest off over on capacitance of an array cell at 434 MHz, tt, ss_cold, ff_hot | 0.072, 0.066, 0.080 (HALF's cell) | at most 0.10 | schematic | CI, array |
+| Model residual, 99th percentile of 1,000 draws, 433.92 MHz, tt, ss_cold, ff_hot | 51.2, 177.4, 61.4 kHz | at most 500 kHz (stretch) | model | CI, model |
+| Worst 99th percentile over targets every 50 kHz from 433.05 to 434.79 MHz, tt, ss_cold, ff_hot | 190.4, 233.5, 164.4 kHz | at most 250 kHz | model | CI, model |
+| Code shift under 50 mV ripple at REF's frequency, 45 deg, tt, ss_cold, ff_hot | 0, 0, 0 | at most 1 | extracted | CI, ripple |
+| Code shift under 50 mV ripple at half REF's frequency, tt and ss_cold | 0 and 0 (codes 59 and 67) | | extracted | `make review-ripple-half` on e1a1fd5 |
 | Logic bench, 320 targets drawn from the model, and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | CI, logic |
 | Worst setup and hold slack, slow and fast, 5% derate; route violations | 1.110 and 0.139 ns; 0 | at least 0; 0 | routed on sky130_fd_sc_hd | CI, flow |
-| Planted DCO fault (bit 5 drawn at bit 4's size), tt | the model's weight of bit 5 falls from 44.25 to 21.45 times bit 0's, its residual rises from 467 to 5993 kHz; the search still ends on code 63 with the model (code_error 0), now at 439.92 MHz, and the target margin stays 101.4 kHz. Row array_monotonic catches it: the model's step from code 31 to 32 is -5392 kHz, against +538.9 kHz without the fault | | model, extracted | sim model and sim calibrate on a copy with `tests/faults/dco_bit5_at_bit4_size.patch` |
-| Threshold over 30 mismatch samples, ss_cold and ff_hot | 3-sigma bounds -36.0 to +17.4 and -35.1 to +18.2 ps | within 112 ps; 90 ps at ff_hot | extracted | CI, threshold |
-| Zero-mismatch threshold of the drawn path, tt, ss_cold, ff_hot | -7.8, -10.9, -10.9 ps | within 112 ps | extracted | CI, `signoff/tvc.toml` |
-| Magic DRC and netgen LVS of pd, cp and comp | clean | clean | drawn | CI, `signoff/tvc.toml` |
-| Comparator offset sigma, memory, decision time | 0.50 to 0.58 mV, at most 0.01 mV, at most 12.2 ns | 1.0 mV, 0.1 mV, 20 ns | extracted | CI, comp_offset |
-| f(code 8) and f(code 119) of the selected band, tt, ss_cold, ff_hot | at least 450.44 and at most 418.54 MHz | 434.79 and 433.05 MHz | schematic | CI, band |
-| DCO start-up to 90%, codes 0 and 127, ss_cold | 60.4 and 70.4 ns | at most 200 ns | schematic | CI, startup |
-| Dump buffer phase margin | at least 88.9 deg | at least 60 deg | extracted | CI, stability |
-| Planted faults | all four caught: dco_startup, array_monotonic, logic_bench, and LVS for the layout fault | caught | | CI, faults |
-| Code step at tt, mean, smallest, largest | 330.2, 178.0, 584.0 kHz | | schematic (DCO alone) | `make sweep` of the first release |
-| Transistors in the search | 247 in the schematics | | schematic | `python3 -m meridian_cal.netlist` |
-| CPU minutes of one search | 28.9 at tt alone (second release); 34.1 to 35.6 in CI | budget 20 alone (missed) | extracted | `make review-cpu`; CI, calibrate and ripple |
-| Wall time of the whole CI on 8 cores | 102.2 minutes (6132 s); a model run at tt shared the cores for its first 20 minutes | budget 90 (missed), limit 120 | | CI |
+| Threshold over 30 mismatch samples, ss_cold and ff_hot, 3-sigma bounds | -34.0 to +20.7 and -30.3 to +14.1 ps | within 112 ps; 90 ps at ff_hot | extracted | CI, threshold |
+| Zero-mismatch threshold of the drawn path, tt, ss_cold, ff_hot | -7.8 to -4.7 ps | within 112 ps | extracted | CI, `signoff/tvc.toml` |
+| Magic DRC, netgen LVS and extraction of pd, cp and comp | clean, match, 3 of 3 | | drawn | CI, `signoff/tvc.toml` |
+| Comparator offset sigma after a high and a low decision, tt, ss_cold, ff_hot | 0.517, 0.503, 0.584 mV (the same after low) | at most 1.0 mV | extracted | CI, comp_offset |
+| Comparator memory; decision time at 0.22 V swing | at most 0.010 mV; 6.99, 12.15, 5.16 ns | 0.1 mV; 20 ns | extracted | CI, comp_offset |
+| f(code 8) and f(code 119) of the selected band, tt, ss_cold, ff_hot | 451.13 and 415.65, 458.12 and 414.80, 448.62 and 418.87 MHz | at least 434.79, at most 433.05 MHz | schematic | CI, band |
+| The same at the eight crossings | f(code 8) at least 446.05 MHz, f(code 119) at most 425.04 MHz | | schematic | `make crossings` on b17e3bb |
+| DCO start-up to 90%, codes 0 and 127, ss_cold | 88.1 and 92.3 ns; at most 103.6 ns at the crossings | at most 200 ns | schematic | CI, startup; `make crossings` |
+| Dump buffer phase margin, every corner | at least 88.9 deg | at least 60 deg | extracted | CI, stability |
+| HOLD under reset, flop started with Q high, tt, ss_cold, ff_hot | at least 99.99% | at least 90% | schematic | CI, launch |
+| DCO periods in a prescaler period, codes 0 and 127 of the band | 3.99997 to 4.00002 | 3.99 to 4.01 | schematic | CI, divider |
+| Planted faults | all four caught: dco_startup (295.5 ns), array_monotonic (-6471 kHz), logic_bench (320 failures), and LVS of cp | caught | | CI, faults |
+| Code step at tt, mean, smallest, largest | 319.9, 282.3, 361.4 kHz; the model within 3.0 kHz at every code | | schematic (DCO alone) | `make sweep` on 2633737 |
+| Transistors in the search | 293 in the schematics | | schematic | `python3 -m meridian_cal.netlist` |
+| CPU minutes of one search | 16.9 at tt beside the third release's 17.9; 17.9 to 21.1 in CI | no more than the third release's | extracted | `signoff sim ... search`, design notes; CI |
+| Wall time and CPU of the whole CI on 8 cores | 88.8 minutes, 475.1 CPU minutes | 100 minutes (budget), 120 (limit) | | CI |
 
-The review runs of the second release (`make review-threshold`,
+Records made for this circuit: `make crossings` (b17e3bb),
+`make review-ripple-half` (e1a1fd5), `make review-warp` and `make
+review-bias` (committed in d4c0488 and 6369626), `make search-record` from a
+calibrate run at tt (e44d5bc), `make sweep` (2633737) and `make ci-record`
+(4c32215). The other review records (`review-threshold`,
 `review-saturation`, `review-sign`, `review-duty`, `review-solver`,
-`review-split`, `review-rounding`, `review-cpu` and `make crossings`) ran on
-the same drawn path and DCO, and their records are in `doc/records/`.
+`review-split`, `review-rounding`, `review-cpu` and `review-phases`, committed
+in a704ed5, 62cf4f0 and db9c304) are the third release's, run on its array,
+and were not rerun for the unit-cell array.
 
-Not met: one search costs more than its budget of 20 CPU minutes, because
-device bypass, which made it cheaper, put the threshold bench up to 113 ps
-off its settled figure, and CI took 102.2 minutes against its budget of 90.
-Eleven searches, each with the model's block runs of its calibrate run
-beside it, fill the eight cores for the first 55 minutes. The model found why the searches end a code higher
-in frequency than the nearest code at some targets: HALF lowers the
-frequency by only 0.2 to 0.3 of bit 0's weight, and the array's step at the
-63/64 boundary is 580 kHz (design notes, "HALF adds a fifth of a code"). The
-margin rows hold, but the residual at 433.92 MHz is about 450 kHz.
+Open: findings 33 and 34 of the design review (the comparator deciding while
+the DCO and the prescaler switch on shared rails, and the drawn path's
+row-end dummies and the squarer's one-sided load) wait for the release that
+draws the DCO, and stand on `signoff/pending`.
 
 ## Running it
 
@@ -140,9 +142,13 @@ This runs every test, then the sign-off on every configuration in `signoff/`
 
     make check
 
-Both commands were tried on a fresh clone with an empty HOME: `make check`
-is what CI runs, and `make calibrate` built the logic and the layout and
-started its DCO runs, where it was stopped.
+Both commands were tried on a fresh clone with an empty HOME. `make
+calibrate` on commit e1a1fd5 installed the Python packages, built the logic
+and the layout, and ran the band choice, the search, the model's block runs
+and the final code's DCO runs in 30.5 minutes of wall time and 29.5 CPU
+minutes on an eight-core machine: final_code 59, f_final_mhz 433.88,
+t_search_us 6.6273. `make check` is what `.ci/run` calls; its run is in
+Results.
 
 `make test` runs the unit tests alone. `make model` runs the model's block
 runs and its 1,000 draws at typical, `make -j3 model-parameters` does so at
@@ -163,7 +169,10 @@ The review runs (`make review-threshold`, `review-saturation`, `review-sign`,
 `review-cpu`, `review-ripple-half`, `review-warp` and `review-bias`) and
 `make crossings` run outside CI and write their results, failures too, to
 `doc/records/`, each with signoff's own figure and verdict lines as printed.
-A review run fails when signoff exits with an error.
+A review run fails when signoff exits with an error. `make ci-record
+CI_CLONE=folder` writes CI's wall time, CPU minutes, verdicts and values into
+`doc/records/ci_values.csv` from a clone that `.ci/run` ran in under
+`/usr/bin/time -f "%e %U %S" -o time.txt`.
 
 ## Sign-off
 
