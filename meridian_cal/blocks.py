@@ -2,7 +2,6 @@
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -11,8 +10,6 @@ from meridian_cal.bench import BAND_CODE, PUSHING_STEP_V
 
 TARGET_MHZ = 433.92
 PUSHING_CODE = 64
-# One ngspice process at a time, because signoff gives each bench one core
-WORKERS = 1
 
 # A StrongARM pair integrates for about a nanosecond before the latch takes
 # over, so its noise is taken over a bandwidth of 1/(2 ns).
@@ -118,16 +115,12 @@ def measure_parameters(bench, band, band_code_hz, trial=True):
             return band_code_hz
         return bench.dco_frequency(code, half=half, band=band, supply_offset=supply)
 
-    # Start the longest runs first
-    with ThreadPoolExecutor(WORKERS) as pool:
-        first = pool.submit(bench.first_trial, band) if trial else None
-        jobs = [pool.submit(threshold, bench), pool.submit(pump, bench),
-                pool.submit(noise, bench)]
-        frequencies = [pool.submit(dco_run, case) for case in dco_cases()]
-        values = dco_values([job.result() for job in frequencies])
-        for job in jobs:
-            values.update(job.result())
-        values["delta_s"] = first.result() if first else math.nan
+    # One ngspice process at a time, because signoff gives each bench one core
+    delta = bench.first_trial(band) if trial else math.nan
+    values = dco_values([dco_run(case) for case in dco_cases()])
+    for run in (threshold, pump, noise):
+        values.update(run(bench))
+    values["delta_s"] = delta
     width, length = comparator_pair(bench)
     return model.Parameters(corner=bench.corner, offset_sigma_v=model.offset_sigma(width, length),
                             **values)

@@ -35,9 +35,10 @@ def calibrate(bench):
     # delta, and its code is compared at the centre target alone, where its row lies.
     with_model = abs(bench.target_mhz - blocks.TARGET_MHZ) < 1e-6
     result = bench.search(band)
-    params = (dataclasses.replace(
-        blocks.measure_parameters(bench, band, bench.band_code_hz, trial=False),
-        delta_s=result["delta"]) if with_model else None)
+    params = None
+    if with_model:
+        params = blocks.measure_parameters(bench, band, bench.band_code_hz, trial=False)
+        params = dataclasses.replace(params, delta_s=result["delta"])
     code = result["code"]
     bench.log(f"final code {code}, DONE {1e6 * (result['done'] - result['release']):.3f} us "
               "after reset release")
