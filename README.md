@@ -57,7 +57,7 @@ simulated as schematics.
 **Fourth release, signed off.** `.ci/run` on a clean clone of commit
 4c32215 with an empty HOME took 88.8 minutes of wall time and 475.1 CPU
 minutes (user plus system) on eight cores, and ended SIGNOFF PASS on
-`signoff/meridian_cal.toml` (31 of 31 rows, 3 of 3 faults) and on
+`signoff/meridian_cal.toml` (31 of 31 gated rows, both stretch rows met, 3 of 3 faults) and on
 `signoff/tvc.toml`. A `make calibrate` run shared the machine for the first
 two minutes. Its values, times and verdicts are committed in
 `doc/records/ci_values.csv` (`make ci-record`), and the table quotes them.
